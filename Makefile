@@ -3,16 +3,22 @@ export PYTHONPATH := src
 
 PYTHON ?= python3
 
-.PHONY: all gallery views test remeasure signoff check clean
+.PHONY: all gallery extract views test remeasure signoff check clean
 
-all: gallery
+all: extract
 
 gallery:
 	$(PYTHON) -m dubtank.gallery build --out build
+	$(PYTHON) -m dubtank.inductor.subckt --out build/models/inductor2.spice
 
-# Refresh the committed schematics from a fresh build
+# Each spiral's own extracted netlist, from its GDS as re-measured
+extract: gallery
+	$(PYTHON) -m dubtank.gallery extract --out build
+
+# Refresh the committed schematics and the spiral model from a fresh build
 views: gallery
 	cp build/cells/spiral_*.spice cells/
+	cp build/models/inductor2.spice models/
 
 test:
 	$(PYTHON) -m pytest
@@ -20,7 +26,7 @@ test:
 remeasure: gallery
 	$(PYTHON) -m dubtank.gallery remeasure --out build
 
-signoff: gallery
+signoff: extract
 	signoff run signoff/gallery.toml
 	signoff run signoff/vco_core.toml
 

@@ -41,8 +41,9 @@ Findings R1 to R12
      - high
      - Magic extracts the core with the spiral metal inside IND removed. The spiral enters as inductor2 (Ls, Rs, Cs),
        and its shunt branches (Cox, CSi, RSi at each end) are written as explicit elements to VSS.
-     - Not built. Our own extracted netlist comes with the spiral model. Held open by ``gallery:pex:spiral_sq_*``,
-       ``unbuilt:spiral_subcircuit`` and ``unbuilt:extraction_resimulation``.
+     - Part done. Each gallery spiral has its own extracted netlist (``python3 -m dubtank.gallery extract``), in which
+       the spiral is only inductor2 and its shunt branches, and signoff pex passes on all three
+       (doc/spiral_model.md). The same for the core is held open by ``unbuilt:extraction_resimulation``.
    * - R3
      - Re-measure compares measure.py with itself
      - A spiral drawn with n = 2.25 for a request of 2.50 reads 2.25 in both the GDS and the subcircuit written from
@@ -71,8 +72,10 @@ Findings R1 to R12
      - Rs follows TC1RSTM2 and the RSTM2 spread from the kit's process specification, section 2.13. The locked
        corners carry rtm2.
      - Part done. ``src/dubtank/stack.py`` reads TC1RSTM2 (3800 ppm/K) and RSTM2 min, target and max (7.5, 11 and
-       14.5 mohm/sq), with ``tests/test_stack.py``. Rs itself comes with the Yue model (``unbuilt:yue_model``). Q
-       against ngspice AC at 27 and 85 C is held open by ``invariant:q_within_5pct_of_ac``.
+       14.5 mohm/sq), with ``tests/test_stack.py``. Rs in ``src/dubtank/inductor/yue.py`` and in the inductor2 model
+       follows temperature and rtm2 (``tests/test_yue.py``, and ``tests/test_subckt.py`` in ngspice at -40, 27 and
+       85 C). The gallery's spiral_ac bench runs at all five corners. Q against ngspice AC as the invariant of the
+       plan is held open by ``invariant:q_within_5pct_of_ac``.
    * - R6
      - BSA edges
      - The paper's last midpoint differs from a sequential search by up to 1.96 um for 24% of roots. At n = 1 the d+
@@ -225,7 +228,8 @@ plan as noted.
      - medium
      - Jenei's Ls and the Yue elements take the drawn length of doc/geometry.md. The study of the paper's example
        will note that the paper uses its own l.
-     - Held open by ``unbuilt:jenei`` and ``invariant:jenei_within_10pct_of_greenhouse``.
+     - Fixed for Ls in ``src/dubtank/inductor/jenei.py``, with a hand calculation in ``tests/test_jenei.py``. The
+       comparison with Greenhouse is held open by ``invariant:jenei_within_10pct_of_greenhouse``.
    * - B3
      - A binary search from DMIN 0 in steps of DMAX / 2^k returns a d_in off the 5 nm grid or below s, which the
        generator refuses.
@@ -238,3 +242,54 @@ plan as noted.
      - low
      - The core's layout keeps a gap between the two IND areas.
      - Held open by ``unbuilt:core_gds`` and ``vco_core:drc``.
+
+
+Findings of the spiral model
+----------------------------
+
+These cases were found while the spiral model and the spiral's own extraction were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 7 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The binary-search paper, Section 2, prints Rs = rho / (w t_eff), which has the unit of ohm per metre. Taken
+       as printed, Rs would be wrong by the length of the coil.
+     - high
+     - Rs = rho l / (w t_eff), as in Yue's model. A comment in ``yue.py`` says so.
+     - ``tests/test_yue.py``, Rs of spiral_sq_typ against a hand calculation.
+   * - M2
+     - The area-only shunt branches of spiral_sq_min (2 um lines) held 0.20 fF against the 0.84 fF that Magic finds
+       for the cell, under the half that signoff pex requires. The leads were missing, and the fringe of narrow
+       lines is left out.
+     - low
+     - The extracted netlist adds the area capacitance of the outer lead and the underpass. It then holds 0.47 fF,
+       56% of Magic's. Fringe stays out of the model, and doc/spiral_model.md says so.
+     - signoff pex on the gallery, ``tests/test_yue.py`` (lead capacitances).
+   * - M3
+     - The paper counts N_i overlaps for Cs, but our underpass crosses n - 1 turns for whole n, so Cs would be one
+       overlap too large at every whole turn count.
+     - low
+     - Cs counts the crossings of the drawn boxes.
+     - ``tests/test_yue.py`` (Cs at 3.25 turns, none at one turn).
+   * - M4
+     - The model holds Rs at one frequency, so an operating point sees about twice the DC resistance. For
+       spiral_sq_typ that is 2.3 ohm more, under 10 mV at the tank's current.
+     - low
+     - None; the error is far below the supply tolerance. doc/spiral_model.md states it.
+     - doc/spiral_model.md.
+   * - M5
+     - The substrate resistivity spreads from 37.5 to 62.5 ohm cm (RSBLK), but the specification's corners carry no
+       substrate parameter, so C_sub and G_sub stay at their typical values at every corner.
+     - low
+     - None within this change, because the corners are locked. At the ends of RSBLK the closed-form model moves
+       Q at 2.45 GHz by -0.8% and +0.6% for spiral_sq_typ and by -9.6% and +7.7% for spiral_sq_max. The core's
+       spirals must be checked at both ends once they are chosen.
+     - Held open by ``study:substrate_spread``.
+

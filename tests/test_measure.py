@@ -4,7 +4,7 @@ import pytest
 from dubtank.inductor import geometry
 from dubtank.inductor.geometry import Spiral
 from dubtank.layout.layers import LAYERS
-from dubtank.layout.measure import MeasureError, compare, measure
+from dubtank.layout.measure import Measured, MeasureError, compare, measure
 from dubtank.layout.spiral import SpiralRuleError, check_request, spiral_cell, write_spiral_gds
 
 SIZES = [
@@ -118,3 +118,15 @@ def test_grid_of_correct_spirals_passes(tmp_path):
         if problems:
             failures[spiral] = problems
     assert failures == {}
+
+
+def test_drawn_spiral_of_one_turn_takes_s_from_the_step(tmp_path):
+    spiral = Spiral("square", n=1, w=10, s=7.5, d_in=40)
+    measured = measure(write_spiral_gds(spiral, tmp_path / "one_turn.gds"))
+    assert measured.spaces_um == []
+    assert measured.spiral() == spiral
+
+
+def test_drawn_spiral_needs_three_segments():
+    with pytest.raises(MeasureError, match="too few"):
+        Measured(shape="square", segments=2, widths_um=[10, 10], lengths_um=[20]).spiral()

@@ -59,6 +59,8 @@ def test_kit_values():
     assert (stack.rs_tm1_min, stack.rs_tm1_typ, stack.rs_tm1_max) == pytest.approx(
         (15e-3, 18e-3, 21e-3)
     )
+    # RSBLK 37.5, 50 and 62.5 ohm cm
+    assert (stack.rho_sub_min, stack.rho_sub_typ, stack.rho_sub_max) == pytest.approx((0.375, 0.5, 0.625))
 
 
 def test_series_permittivity():
@@ -67,6 +69,14 @@ def test_series_permittivity():
     stack = load_stack()
     assert stack.er_ox == pytest.approx(11.63 / series)
     assert stack.er_ox == pytest.approx(4.177, abs=1e-3)
+
+
+def test_oxide_below_topmetal1():
+    # ox5 to ox1 5.35 um and dummyOx 0.64 um at 4.1, nitride, fox and Trench as above
+    stack = load_stack()
+    assert stack.t_ox1 == pytest.approx(6.83e-6)
+    series = 5.99 / 4.1 + 0.04 / 6.5 + 0.4 / 3.95 + 0.4 / 8.85
+    assert stack.er_ox1 == pytest.approx(6.83 / series)
 
 
 def test_load_is_cached():
@@ -129,6 +139,13 @@ def test_spec_rstm2_below_itf(itf, spec):
     source, text = spec
     text = edit(text, r"(\sRSTM2\s+\S+\s+)7\.5\s+11\s+14\.5", r"\g<1>5.0    8.0   10.0")
     with pytest.raises(StackError, match=r"TopMetal2 RPSQ 11 mohm/sq .* RSTM2 5\.\.10 mohm/sq"):
+        build_stack(itf[1], text, itf[0], source)
+
+
+def test_spec_rsblk_in_wrong_unit(itf, spec):
+    source, text = spec
+    text = edit(text, r"(\sRSBLK\s+)\S+", r"\g<1>mm")
+    with pytest.raises(StackError, match="row RSBLK has unit 'mm', expected ohm cm"):
         build_stack(itf[1], text, itf[0], source)
 
 

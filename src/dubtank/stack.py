@@ -23,6 +23,7 @@ SPEC_ROWS = {
     "TTM2": ("2.16", "nm", False),
     "TTM1": ("2.16", "nm", False),
     "TILTM2": ("2.16", "nm", False),
+    "RSBLK": ("2.13", "ohm cm", True),
 }
 
 NUMBER = re.compile(r"[-+]?(?:\d+(?:\.\d*)?|\.\d+)(?:[eE][-+]?\d+)?")
@@ -51,6 +52,8 @@ class ItfStack:
     er_ox: float
     t_ox12: float
     er_ox12: float
+    t_ox1: float
+    er_ox1: float
 
 
 @dataclass(frozen=True)
@@ -76,6 +79,9 @@ class Stack:
     t_ox12: float  # TopMetal1 top to TopMetal2 bottom
     er_ox12: float
     eps_ox12: float
+    t_ox1: float  # TopMetal1 bottom to substrate
+    er_ox1: float  # series equivalent
+    eps_ox1: float
     rs_tm2_min: float
     rs_tm2_typ: float
     rs_tm2_max: float
@@ -84,6 +90,9 @@ class Stack:
     rs_tm1_max: float
     tc1_tm2: float  # 1/K
     tc1_tm1: float
+    rho_sub_min: float  # ohm m, bulk substrate
+    rho_sub_typ: float
+    rho_sub_max: float
 
     def rs_tm2_at(self, temp_c, rtm2=1.0):
         return self.rs_tm2_typ * rtm2 * (1.0 + self.tc1_tm2 * (temp_c - T_NOMINAL_C))
@@ -189,6 +198,7 @@ def parse_itf(text, source):
         )
 
     below = [layer for layer in layers[index_tm2 + 1:] if layer.kind == "DIELECTRIC"]
+    below_tm1 = [layer for layer in layers[index_tm1 + 1:] if layer.kind == "DIELECTRIC"]
 
     return ItfStack(
         t_tm2=tm2.thickness,
@@ -199,6 +209,8 @@ def parse_itf(text, source):
         er_ox=_series_er(below),
         t_ox12=t_ox12,
         er_ox12=ox12.er,
+        t_ox1=sum(layer.thickness for layer in below_tm1),
+        er_ox1=_series_er(below_tm1),
     )
 
 
@@ -227,11 +239,15 @@ def spec_section(text, number, source):
 
 def _unit_scale(unit, expected, source, name):
     # pdftotext drops or remaps the Omega glyph, so mohm arrives as 'm' plus at
-    # most one non-ASCII character.
+    # most one non-ASCII character, and ohm cm as 'cm' after it.
     glyph = unit[1:]
     omega = glyph == "" or len(glyph) == 1 and not glyph.isascii()
     if expected == "mohm" and unit[:1] == "m" and omega:
         return 1e-3
+    glyph = unit[:-2]
+    omega = glyph == "" or len(glyph) == 1 and not glyph.isascii()
+    if expected == "ohm cm" and unit.endswith("cm") and omega:
+        return 1e-2
     if expected == "ppm/K" and unit == "ppm/K":
         return 1e-6
     if expected == "nm" and unit == "nm":
@@ -316,6 +332,7 @@ def build_stack(itf_text, spec_text, itf_source="ITF", spec_source="process spec
             )
 
     rstm1 = spec["RSTM1"]
+    rsblk = spec["RSBLK"]
     return Stack(
         t_tm2=itf.t_tm2,
         rs_tm2=itf.rs_tm2,
@@ -327,6 +344,9 @@ def build_stack(itf_text, spec_text, itf_source="ITF", spec_source="process spec
         t_ox12=itf.t_ox12,
         er_ox12=itf.er_ox12,
         eps_ox12=itf.er_ox12 * EPSILON_0,
+        t_ox1=itf.t_ox1,
+        er_ox1=itf.er_ox1,
+        eps_ox1=itf.er_ox1 * EPSILON_0,
         rs_tm2_min=rstm2.minimum,
         rs_tm2_typ=rstm2.target,
         rs_tm2_max=rstm2.maximum,
@@ -335,6 +355,9 @@ def build_stack(itf_text, spec_text, itf_source="ITF", spec_source="process spec
         rs_tm1_max=rstm1.maximum,
         tc1_tm2=spec["TC1RSTM2"].target,
         tc1_tm1=spec["TC1RSTM1"].target,
+        rho_sub_min=rsblk.minimum,
+        rho_sub_typ=rsblk.target,
+        rho_sub_max=rsblk.maximum,
     )
 
 

@@ -2,7 +2,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as kdb
 
-from dubtank.inductor.geometry import GRID_NM
+from dubtank.inductor.geometry import GRID_NM, Spiral
 from dubtank.layout.layers import LAYERS
 
 SCALE = 2  # half-nm units, so that a centreline of an odd width lies on integers
@@ -22,10 +22,29 @@ class Measured:
     d_in_um: float = 0.0
     turns_left: bool = True
     unexplained_um: list = field(default_factory=list)
+    lengths_um: list = field(default_factory=list)  # centrelines corner to corner, all but the last segment
 
     @property
     def n(self):
         return self.segments / 4
+
+    def spiral(self):
+        """The drawn spiral in the generator's terms, for its model: mean width, mean space, measured d_in.
+
+        Below 1.25 turns no turn faces another one turn out, so s is the step between segments 0 and 2.
+        """
+        if not self.widths_um or len(self.lengths_um) < 3:
+            raise MeasureError(f"{self.segments} segments are too few to size a spiral")
+        w = _on_grid(sum(self.widths_um) / len(self.widths_um))
+        if self.spaces_um:
+            s = _on_grid(sum(self.spaces_um) / len(self.spaces_um))
+        else:
+            s = _on_grid(self.lengths_um[2] - self.lengths_um[0] - w)
+        return Spiral(self.shape, n=self.n, w=w, s=s, d_in=_on_grid(self.d_in_um))
+
+
+def _on_grid(value_um):
+    return round(value_um * 1000 / GRID_NM) * GRID_NM / 1000
 
 
 def _region(layout, cell, name):
@@ -205,6 +224,7 @@ def measure(path):
     unexplained = (metal ^ path_region.merged()).merged()
 
     to_um = 1 / (SCALE * 1000)
+    lengths = [abs(end.x - begin.x) + abs(end.y - begin.y) for begin, end, _ in corners[:-1]]
     return Measured(
         shape="square",
         segments=len(corners),
@@ -214,6 +234,7 @@ def measure(path):
         turns_left=bool(turns_left),
         unexplained_um=[(round(b.left * to_um, 4), round(b.bottom * to_um, 4), round(b.right * to_um, 4),
                          round(b.top * to_um, 4)) for b in (piece.bbox() for piece in unexplained.each())],
+        lengths_um=[round(v * to_um, 4) for v in lengths],
     )
 
 

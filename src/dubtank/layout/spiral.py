@@ -107,6 +107,49 @@ def substrate_tie(x0, y0, length):
     return shapes, centre
 
 
+def outer_lead_nm(spiral):
+    """The TopMetal2 lead from the outer corner past the IND edge, its IND pin and its port stub, as boxes."""
+    w, _, _ = spiral.nm()
+    ind = ind_box_nm(spiral)
+    ox, oy = geometry.centreline_nm(spiral)[-1]
+    dx, dy = geometry.outer_direction(spiral)
+    half = w / 2
+    if dx:
+        edge = ind[2] if dx > 0 else ind[0]
+        end = edge + dx * STUB_NM
+        return (_box(ox, oy - half, end, oy + half),
+                _box(edge - dx * PIN_DEPTH_NM, oy - half, edge, oy + half),
+                _box(edge, oy - half, end, oy + half))
+    edge = ind[3] if dy > 0 else ind[1]
+    end = edge + dy * STUB_NM
+    return (_box(ox - half, oy, ox + half, end),
+            _box(ox - half, edge - dy * PIN_DEPTH_NM, ox + half, edge),
+            _box(ox - half, edge, ox + half, end))
+
+
+def underpass_box_nm(spiral):
+    """The TopMetal1 underpass from the inner via pad down to the end of the LB stub."""
+    w, _, _ = spiral.nm()
+    return (0, ind_box_nm(spiral)[1] - STUB_NM, w, w)
+
+
+def lead_lengths_um(spiral):
+    """Centreline lengths of the outer TopMetal2 lead and of the TopMetal1 underpass, each to its port's stub end."""
+    w, _, _ = spiral.nm()
+    lead = outer_lead_nm(spiral)[0]
+    outer = max(lead[2] - lead[0], lead[3] - lead[1])
+    underpass = underpass_box_nm(spiral)
+    return outer / 1000, (w / 2 - underpass[1]) / 1000
+
+
+def underpass_crossings(spiral):
+    """Number of turns that the underpass crosses below the via pad, each a w by w overlap."""
+    x0, y0, x1, _ = underpass_box_nm(spiral)
+    below_pad = (x0, y0, x1, 0)
+    return sum(1 for box in turn_boxes_nm(spiral)
+               if box[0] < below_pad[2] and box[2] > below_pad[0] and box[1] < below_pad[3] and box[3] > below_pad[1])
+
+
 def spiral_cell(spiral, name="spiral", lib=None):
     """Draw a spiral on TopMetal2 with its TopMetal1 underpass, ports LA (outer) and LB (inner) and a VSS tie."""
     check_request(spiral)
@@ -118,29 +161,14 @@ def spiral_cell(spiral, name="spiral", lib=None):
     ind = ind_box_nm(spiral)
 
     # OUTER LEAD (LA)
-    points = geometry.centreline_nm(spiral)
-    ox, oy = points[-1]
-    dx, dy = geometry.outer_direction(spiral)
-    half = w / 2
-    if dx:
-        edge = ind[2] if dx > 0 else ind[0]
-        end = edge + dx * STUB_NM
-        lead = _box(ox, oy - half, end, oy + half)
-        la_pin = _box(edge - dx * PIN_DEPTH_NM, oy - half, edge, oy + half)
-        la_stub = _box(edge, oy - half, end, oy + half)
-    else:
-        edge = ind[3] if dy > 0 else ind[1]
-        end = edge + dy * STUB_NM
-        lead = _box(ox - half, oy, ox + half, end)
-        la_pin = _box(ox - half, edge - dy * PIN_DEPTH_NM, ox + half, edge)
-        la_stub = _box(ox - half, edge, ox + half, end)
+    lead, la_pin, la_stub = outer_lead_nm(spiral)
     turns.append(_rect(lead, LAYERS["TopMetal2"]))
     merged = gdstk.boolean(turns, [], "or", layer=LAYERS["TopMetal2"][0], datatype=LAYERS["TopMetal2"][1])
     cell.add(*merged)
 
     # UNDERPASS (LB)
     pad = (0, 0, w, w)
-    underpass = (0, ind[1] - STUB_NM, w, w)
+    underpass = underpass_box_nm(spiral)
     lb_pin = (0, ind[1], w, ind[1] + PIN_DEPTH_NM)
     lb_stub = (0, ind[1] - STUB_NM, w, ind[1])
     cell.add(_rect(underpass, LAYERS["TopMetal1"]))

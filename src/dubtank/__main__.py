@@ -1,0 +1,5 @@
+import sys
+
+from dubtank.cli import main
+
+sys.exit(main())

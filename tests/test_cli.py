@@ -1,0 +1,163 @@
+import json
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from dubtank import cli
+from dubtank.inductor import geometry
+from dubtank.inductor.geometry import Spiral
+from dubtank.inductor.yue import load_substrate, spiral_model
+from dubtank.layout.measure import measure
+from dubtank.stack import load_stack
+
+ROOT = Path(__file__).resolve().parents[1]
+TYPICAL = Spiral("square", n=3.25, w=10, s=5, d_in=100)
+MODEL_KEYS = {"ls_h": "ls", "rs_ohm": "rs", "cs_f": "cs", "cox_f": "cox", "csi_f": "csi", "rsi_ohm": "rsi"}
+
+
+def spiral_argv(**options):
+    """The spiral command for the typical spiral, with options changed, added, or left out when None."""
+    values = {"n": "3.25", "w": "10", "s": "5", "din": "100"}
+    values.update(options)
+    return ["spiral"] + [f"--{name}={value}" for name, value in values.items() if value is not None]
+
+
+def run(capsys, argv):
+    code = cli.main(argv)
+    captured = capsys.readouterr()
+    return code, captured.out, captured.err
+
+
+def expected_report(spiral, **corner):
+    stack = load_stack()
+    model = spiral_model(spiral, stack, load_substrate(stack), **corner)
+    report = {"d_out_um": geometry.d_out_um(spiral), "l_um": geometry.length_um(spiral)}
+    report.update({key: getattr(model, name) for key, name in MODEL_KEYS.items()})
+    return report
+
+
+# JSON
+
+CORNERS = {
+    "nominal": ({}, {}),
+    "hot_1ghz": ({"temp": "85", "f": "1e9"}, {"temp_c": 85.0, "f": 1e9}),
+}
+
+
+@pytest.mark.parametrize("options, corner", CORNERS.values(), ids=CORNERS.keys())
+def test_json_matches_model(capsys, options, corner):
+    code, out, err = run(capsys, spiral_argv(**options) + ["--json"])
+    assert (code, err) == (0, "")
+
+    report = json.loads(out)
+    expected = expected_report(TYPICAL, **corner)
+    assert {key: report[key] for key in expected} == expected
+    assert (report["n"], report["w_um"], report["s_um"], report["d_in_um"]) == (3.25, 10, 5, 100)
+    if corner:
+        assert (report["temp_c"], report["f_hz"]) == (85.0, 1e9)
+
+
+def test_corner_changes_model(capsys):
+    cli.main(spiral_argv() + ["--json"])
+    nominal = json.loads(capsys.readouterr().out)
+    cli.main(spiral_argv(temp="85") + ["--json"])
+    hot = json.loads(capsys.readouterr().out)
+
+    assert hot["rs_ohm"] > nominal["rs_ohm"]
+    assert hot["ls_h"] == nominal["ls_h"]
+
+
+# TABLE
+
+def test_table_names_every_figure(capsys):
+    code, out, err = run(capsys, spiral_argv())
+    assert (code, err) == (0, "")
+
+    names = {line.split()[0] for line in out.splitlines() if line.strip()}
+    assert {"Ls", "Rs", "Cs", "Cox", "CSi", "RSi", "d_out", "l"} <= names
+
+
+# LAYOUT
+
+def test_gds_reads_back_as_request(capsys, tmp_path):
+    path = tmp_path / "typical.gds"
+    code, _, err = run(capsys, spiral_argv(gds=path))
+    assert (code, err) == (0, "")
+
+    assert measure(path).spiral() == TYPICAL
+
+
+def test_refused_request_writes_no_gds(capsys, tmp_path):
+    path = tmp_path / "narrow.gds"
+    code, _, _ = run(capsys, spiral_argv(w="1.995", gds=path))
+    assert code != 0
+    assert not path.exists()
+
+
+# BAD INPUTS
+
+BAD = [
+    ("n_off_quarter", spiral_argv(n="3.1"), r"\bn = 3\.1\b"),
+    ("n_below_one", spiral_argv(n="0.75"), r"\bn = 0\.75\b"),
+    ("w_below_tm2a", spiral_argv(w="1.995"), r"\bw = 1\.995\b"),
+    ("s_below_tm2b", spiral_argv(w="5", s="1.995"), r"\bs = 1\.995\b"),
+    ("s_below_tm2br", spiral_argv(w="10", s="4.995"), r"\bs = 4\.995\b"),
+    ("w_negative", spiral_argv(w="-10"), r"\bw = -10\b"),
+    ("s_negative", spiral_argv(s="-5"), r"\bs = -5\b"),
+    ("din_negative", spiral_argv(din="-100"), r"\bd_?in = -100\b"),
+    ("din_missing", spiral_argv(din=None), r"--din\b"),
+    ("n_not_number", ["spiral", "--n", "x", "--w", "10", "--s", "5", "--din", "100"], r"\bn reads 'x'"),
+    ("w_nan", spiral_argv(w="nan"), r"\bw reads 'nan'"),
+    ("f_zero", spiral_argv(f="0"), r"\bf = 0\b"),
+    ("f_negative", spiral_argv(f="-1e9"), r"\bf = -\d"),
+    ("f_negative_spaced", spiral_argv() + ["--f", "-1e9"], r"--f\b"),
+    ("temp_below_absolute_zero", spiral_argv(temp="-300"), r"\btemperature -300\b"),
+    ("rtm2_zero", spiral_argv(rtm2="0"), r"\brtm2 = 0\b"),
+]
+
+
+@pytest.mark.parametrize("argv, names", [case[1:] for case in BAD], ids=[case[0] for case in BAD])
+def test_bad_input_fails(capsys, argv, names):
+    code, out, err = run(capsys, argv)
+
+    assert code != 0
+    assert out == ""
+    lines = err.splitlines()
+    assert len(lines) == 1, err
+    assert re.search(names, lines[0]), lines[0]
+
+
+GOOD = [
+    ("n_one", {"n": "1"}),
+    ("w_at_tm2a", {"w": "2"}),
+    ("s_at_tm2b", {"w": "5", "s": "2"}),
+    ("s_at_tm2br", {"w": "10", "s": "5"}),
+]
+
+
+@pytest.mark.parametrize("options", [case[1] for case in GOOD], ids=[case[0] for case in GOOD])
+def test_edge_input_passes(capsys, options):
+    code, out, err = run(capsys, spiral_argv(**options) + ["--json"])
+    assert (code, err) == (0, "")
+
+    report = json.loads(out)
+    keys = {"n": "n", "w": "w_um", "s": "s_um"}
+    assert {keys[name]: float(value) for name, value in options.items()} == {
+        keys[name]: report[keys[name]] for name in options}
+
+
+# MODULE ENTRY
+
+def test_module_prints_json():
+    environment = dict(os.environ, PYTHONPATH="src", PDK="ihp-sg13g2")
+    result = subprocess.run([sys.executable, "-m", "dubtank"] + spiral_argv() + ["--json"], cwd=ROOT,
+                            env=environment, capture_output=True, text=True, timeout=120, check=False)
+    assert (result.returncode, result.stderr) == (0, "")
+
+    report = json.loads(result.stdout)
+    expected = expected_report(TYPICAL)
+    assert {key: report[key] for key in expected} == expected

@@ -8,11 +8,18 @@ will be built from these parts.
 
 | command | what it does |
 |---|---|
-| `make` | builds every layout and netlist from source into build/ |
+| `make` | builds every layout and netlist from source into build/, with each spiral's own extracted netlist |
 | `make check` | runs pytest, the re-measure check and every signoff configuration |
 
-`make views` refreshes the committed schematics in cells/ from a fresh build. `.ci/run` installs what CI needs,
-prints signoff/pending and runs `make check`.
+`make views` refreshes the committed schematics in cells/ and the spiral model in models/ from a fresh build.
+`.ci/run` installs what CI needs, prints signoff/pending and runs `make check`.
+
+A single spiral is drawn and modelled with `dubtank spiral` (or `python3 -m dubtank spiral` with `PYTHONPATH=src`):
+
+    dubtank spiral --shape square --n 3.25 --w 10 --s 5 --din 100 --f 2.45e9 --temp 27 --gds spiral.gds
+
+It prints d_out, the drawn length l and the Yue model (Ls, Rs at f, Cs, Cox, CSi, RSi and Q), or JSON with `--json`.
+Sizes are in um. doc/spiral_model.md describes the model.
 
 ## Tools
 
@@ -21,6 +28,13 @@ KLayout, pdftotext (poppler-utils) and the IHP SG13G2 kit under `$PDK_ROOT`. The
 
 Sign-off is the machine's `signoff` command. Only a run whose last line reads SIGNOFF PASS is signed off. A run that
 ends SIGNOFF OPEN has failed items that are all listed in signoff/pending, the one list of what is not met or not built.
+
+## Spiral model and extraction
+
+Magic cannot extract an inductor, so each gallery spiral has its own extracted netlist, built by `make` from its GDS
+as re-measured. It holds the inductor2 subcircuit of models/inductor2.spice (Ls, Rs and Cs) and the shunt branches to
+VSS, and signoff pex judges it. The bench benches/spiral_ac.sp compares an ngspice AC run of it with the closed-form
+model at every corner.
 
 ## Spiral LVS
 
