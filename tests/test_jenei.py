@@ -53,14 +53,6 @@ def test_non_finite_result_fails(length_um, thickness):
 
 # INVARIANT
 
-def allowed(spiral):
-    try:
-        check_request(spiral)
-    except SpiralRuleError:
-        return False
-    return True
-
-
 def test_ls_rises_with_inner_diameter():
     steps = 0
     for quarters in range(4, 41):
@@ -68,7 +60,9 @@ def test_ls_rises_with_inner_diameter():
             previous = None
             for d_in in range(s, 300, 3):
                 spiral = Spiral("square", n=quarters / 4, w=w, s=s, d_in=d_in)
-                if not allowed(spiral):
+                try:
+                    check_request(spiral)
+                except SpiralRuleError:
                     break
                 ls = inductance(spiral, T_TM2)
                 if previous is not None:

@@ -4,11 +4,10 @@ import pytest
 
 from dubtank.inductor import subckt
 from dubtank.inductor.geometry import Spiral
-from dubtank.inductor.yue import load_substrate, spiral_model
+from dubtank.inductor.yue import spiral_model
 from dubtank.layout.measure import measure
 from dubtank.layout.spiral import write_spiral_gds
 from dubtank.sim import SimError, read_figures, run_deck
-from dubtank.stack import load_stack
 
 TYPICAL = Spiral("square", n=3.25, w=10, s=5, d_in=100)
 SMALLEST = Spiral("square", n=1, w=2, s=2, d_in=2)
@@ -30,16 +29,6 @@ print z_re z_im
 .endc
 .end
 """
-
-
-@pytest.fixture(scope="module")
-def stack():
-    return load_stack()
-
-
-@pytest.fixture(scope="module")
-def substrate(stack):
-    return load_substrate(stack)
 
 
 def ac_impedance(folder, library, cell, temp, rtm2):

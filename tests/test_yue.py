@@ -6,20 +6,10 @@ import pytest
 from dubtank.inductor.geometry import Spiral
 from dubtank.inductor.jenei import ModelError
 from dubtank.inductor.yue import SUBSTRATE_FILE, load_substrate, skin_resistance, spiral_model
-from dubtank.stack import EPSILON_0, load_stack
+from dubtank.stack import EPSILON_0
 
 TYPICAL = Spiral("square", n=3.25, w=10, s=5, d_in=100)
 CORNERS = [(27, 1.0), (85, 1.318), (-40, 0.682)]
-
-
-@pytest.fixture(scope="module")
-def stack():
-    return load_stack()
-
-
-@pytest.fixture(scope="module")
-def substrate(stack):
-    return load_substrate(stack)
 
 
 # SUBSTRATE

@@ -1,4 +1,3 @@
-import cmath
 import math
 import tomllib
 from dataclasses import dataclass
@@ -132,9 +131,6 @@ class SpiralModel:
     def q_from_impedance(self, f=None):
         z = self.impedance(f)
         return z.imag / z.real
-
-    def phase_deg(self, f=None):
-        return math.degrees(cmath.phase(self.impedance(f)))
 
 
 def spiral_model(spiral, stack, substrate, f=F_DESIGN, temp_c=T_NOMINAL_C, rtm2=1.0):

@@ -14,7 +14,8 @@ will be built from these parts.
 `make views` refreshes the committed schematics in cells/ and the spiral model in models/ from a fresh build.
 `.ci/run` installs what CI needs, prints signoff/pending and runs `make check`.
 
-A single spiral is drawn and modelled with `dubtank spiral` (or `python3 -m dubtank spiral` with `PYTHONPATH=src`):
+A single spiral is drawn and modelled with `python3 -m dubtank spiral` (with `PYTHONPATH=src`), which is the console
+script `dubtank` once the project is installed:
 
     dubtank spiral --shape square --n 3.25 --w 10 --s 5 --din 100 --f 2.45e9 --temp 27 --gds spiral.gds
 
