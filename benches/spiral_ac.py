@@ -24,6 +24,8 @@ def compare(simulated, model):
     """Closed-form values beside the AC run's, with the unsigned differences in percent."""
     l_closed = model.l_effective() * 1e9
     q_closed = model.q()
+    if l_closed == 0 or q_closed == 0:
+        raise SimError(f"the closed-form model has L = {l_closed:g} nH and Q = {q_closed:g}, so no difference is defined")
     return {
         "ls_nh": model.ls * 1e9,
         "l_cf_nh": l_closed,
@@ -47,12 +49,13 @@ def main():
         spiral = drawn_spiral(Path("build/extracted") / f"{CELL}.json")
         stack = load_stack()
         model = spiral_model(spiral, stack, load_substrate(stack), f=F_BENCH, temp_c=temp_c, rtm2=rtm2)
+        figures = compare(simulated, model)
     except (OSError, ValueError, SimError) as error:
         print(f"spiral_ac: {error}", file=sys.stderr)
         return 1
 
     # Differences are printed to 1e-4 %, so that a near-zero one does not read as a value that lost its prefix
-    for name, value in compare(simulated, model).items():
+    for name, value in figures.items():
         print(f"{name} = {value:.4f}" if name.endswith("_pct") else f"{name} = {value:.6g}")
     return 0
 

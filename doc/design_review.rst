@@ -228,8 +228,10 @@ plan as noted.
      - medium
      - Jenei's Ls and the Yue elements take the drawn length of doc/geometry.md. The study of the paper's example
        will note that the paper uses its own l.
-     - Fixed for Ls in ``src/dubtank/inductor/jenei.py``, with a hand calculation in ``tests/test_jenei.py``. The
-       comparison with Greenhouse is held open by ``invariant:jenei_within_10pct_of_greenhouse``.
+     - Fixed for Ls in ``src/dubtank/inductor/jenei.py``, with a hand calculation in ``tests/test_jenei.py``. A scan
+       of the generator's range while the model was built found the printed l up to 62% off the drawn one (n = 1.75,
+       w = 30 um, s = 5 um, d_in = 5 um), more than the 22% of the probe. The comparison with Greenhouse is held open
+       by ``invariant:jenei_within_10pct_of_greenhouse``.
    * - B3
      - A binary search from DMIN 0 in steps of DMAX / 2^k returns a d_in off the 5 nm grid or below s, which the
        generator refuses.
@@ -286,10 +288,24 @@ These cases were found while the spiral model and the spiral's own extraction we
      - doc/spiral_model.md.
    * - M5
      - The substrate resistivity spreads from 37.5 to 62.5 ohm cm (RSBLK), but the specification's corners carry no
-       substrate parameter, so C_sub and G_sub stay at their typical values at every corner.
+       substrate parameter, so C_sub and G_sub stay at their typical values at every corner. The kit gives no
+       temperature coefficient for RSBLK, so they also keep their 27 C values at -40 and 85 C.
      - low
      - None within this change, because the corners are locked. At the ends of RSBLK the closed-form model moves
        Q at 2.45 GHz by -0.8% and +0.6% for spiral_sq_typ and by -9.6% and +7.7% for spiral_sq_max. The core's
-       spirals must be checked at both ends once they are chosen.
+       spirals must be checked at both ends, and against a substrate that follows temperature, once they are
+       chosen.
      - Held open by ``study:substrate_spread``.
-
+   * - M6
+     - The outer lead's length was taken as the larger side of its box, which is its width for w above 24 um. For
+       spiral_sq_max (w = 30 um) that gave 30 um for a 27 um lead, 0.08% on Rs and 11% on the lead's capacitance.
+     - low
+     - The length is taken along the lead's direction.
+     - ``tests/test_spiral.py`` at w = 10 and 30 um in all four directions.
+   * - M7
+     - The leads add resistance and capacitance but no inductance. For spiral_sq_min the leads are longer than the
+       turns.
+     - low
+     - None in the spiral's cell. doc/spiral_model.md states it. The core's extraction adds the leads from the
+       Greenhouse sum.
+     - Held open by ``unbuilt:spiral_coupling``.

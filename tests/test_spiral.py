@@ -1,7 +1,8 @@
 import pytest
 
 from dubtank.inductor.geometry import GeometryError, Spiral, d_out_um, length_um, segment_lengths_nm
-from dubtank.layout.spiral import SpiralRuleError, check_request, ind_size_um, spiral_cell
+from dubtank.layout.spiral import (SpiralRuleError, check_request, ind_size_um, lead_lengths_um, spiral_cell,
+                                   underpass_crossings)
 
 
 def square(n=2, w=10, s=5, d_in=60):
@@ -86,3 +87,21 @@ def test_cell_has_ports_and_markers():
     layers = {(polygon.layer, polygon.datatype) for polygon in cell.polygons}
     assert {(27, 0), (27, 2), (46, 21), (134, 23), (126, 23), (133, 0), (1, 0), (14, 0), (6, 0)} <= layers
 
+
+
+# LEADS
+
+@pytest.mark.parametrize("n", [4, 4.25, 4.5, 4.75])
+@pytest.mark.parametrize("w", [10, 30])
+def test_outer_lead_runs_past_the_ind_edge(n, w):
+    # Half a width from the outer corner to the turns' edge, 10 um to the IND edge and a 2 um stub, in every direction
+    outer, _ = lead_lengths_um(Spiral("square", n=n, w=w, s=5, d_in=75))
+    assert outer == w / 2 + 12
+
+
+def test_underpass_of_the_smallest_spiral():
+    # Segment 3 ends 4 um below the pad centre (y = 1 um), so the turns end at y = -4 um, IND at -14 um and the stub
+    # at -16 um. It crosses no turn.
+    spiral = Spiral("square", n=1, w=2, s=2, d_in=2)
+    assert lead_lengths_um(spiral) == (13, 17)
+    assert underpass_crossings(spiral) == 0

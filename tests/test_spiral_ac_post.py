@@ -1,12 +1,13 @@
 import importlib.util
 import json
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
 from dubtank.inductor.geometry import Spiral
 from dubtank.inductor.yue import load_substrate, spiral_model
-from dubtank.sim import read_figures
+from dubtank.sim import SimError, read_figures
 from dubtank.stack import load_stack
 
 BENCH = Path(__file__).resolve().parents[1] / "benches" / "spiral_ac.py"
@@ -83,6 +84,13 @@ def test_inductance_error_is_unsigned(bench, scale):
     figures = bench.compare(simulated, model)
     assert round(figures["l_err_pct"], 4) == 1.0
     assert figures["q_err_pct"] == 0
+
+
+def test_zero_closed_form_q_fails(bench):
+    # At self-resonance Q is zero and no relative difference exists
+    model = SimpleNamespace(ls=2.4e-9, l_effective=lambda: 2.4e-9, q=lambda: 0.0)
+    with pytest.raises(SimError, match="no difference is defined"):
+        bench.compare({"l_nh": 1.0, "q": 1.0}, model)
 
 
 @pytest.mark.parametrize("scale", [1.01, 0.99], ids=["above", "below"])

@@ -43,6 +43,6 @@ def inductance(spiral, thickness):
     """Ls in H of a drawn spiral, with l the drawn length of its turns and thickness the metal's in m.
 
     The paper's own l = (4n + 1) d_in + (4 N_i + 1) N_i (w + s) assumes another drawing and differs from ours by up
-    to 22%, so the drawn length is used.
+    to 62% within the generator's range, so the drawn length is used.
     """
     return jenei_ls(spiral.n, spiral.w, spiral.s, geometry.length_um(spiral), thickness)

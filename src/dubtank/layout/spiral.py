@@ -137,7 +137,8 @@ def lead_lengths_um(spiral):
     """Centreline lengths of the outer TopMetal2 lead and of the TopMetal1 underpass, each to its port's stub end."""
     w, _, _ = spiral.nm()
     lead = outer_lead_nm(spiral)[0]
-    outer = max(lead[2] - lead[0], lead[3] - lead[1])
+    dx, _ = geometry.outer_direction(spiral)
+    outer = lead[2] - lead[0] if dx else lead[3] - lead[1]
     underpass = underpass_box_nm(spiral)
     return outer / 1000, (w / 2 - underpass[1]) / 1000
 

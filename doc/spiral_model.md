@@ -23,8 +23,10 @@ Rs = rho / (w t_eff), which is not a resistance, and we use rho l / (w t_eff) as
 
 Some choices differ from the paper and are worth knowing:
 
-- The paper's l = (4n + 1) d_in + (4 N_i + 1) N_i (w + s) describes another drawing and differs from ours by up to 22%,
-  so Jenei's Ls takes the drawn l. At n = 1 the M+ term is zero, since its factor n - 1 vanishes and d+ is 0/0.
+- The paper's l = (4n + 1) d_in + (4 N_i + 1) N_i (w + s) describes another drawing. Within the generator's range it
+  differs from ours by up to 62% (215 um against 560 um at n = 1.75, w = 30 um, s = 5 um, d_in = 5 um), and by 25%
+  for spiral_sq_min, so Jenei's Ls takes the drawn l. At n = 1 the M+ term is zero, since its factor n - 1 vanishes
+  and d+ is 0/0.
 - The paper takes N_i overlaps for Cs. Our underpass runs straight down from the inner end and crosses one segment per
   turn beyond the first, so whole turns give n - 1 crossings. The count is taken from the drawn boxes.
 - Rs is taken at one frequency f (2.45 GHz in the gallery and the core). An operating point therefore sees the
@@ -33,6 +35,11 @@ Some choices differ from the paper and are worth knowing:
   netlist. The resistivity follows TC1RSTM2 (3800 ppm/K) and TC1RSTM1 (3700 ppm/K) from 27 C, and the skin depth
   follows the resistivity. rtm2 scales both top metals, as the specification's corners state. A bench that does not
   define rtm2 fails in ngspice.
+- Ls covers the turns only, while Rs and Clead include the outer lead and the underpass. The leads' own inductance is
+  left out. For spiral_sq_typ a straight-bar estimate puts it near 2% of Ls, and for spiral_sq_min, whose turns are
+  24 um long, it exceeds Ls. The core's extraction is to add the leads from the Greenhouse sum (unbuilt:spiral_coupling).
+- The leads' capacitance goes straight to VSS, without the substrate's loss, and the Q formula takes the outer lead's
+  capacitance into Cp, so that it describes the same one-port as the netlist.
 - The shunt branches count area only. Fringe capacitance is left out, which matters for the narrowest lines (see
   Checks below).
 
@@ -45,8 +52,10 @@ The loader refuses a file whose values do not follow from its resistivity, permi
 resistivity differs from the kit's RSBLK target. The RSBLK spread of 37.5 to 62.5 ohm cm is not part of the
 specification's corners, so the substrate loss is modelled at its typical value only. At its ends the closed-form Q
 at 2.45 GHz moves by -0.8% and +0.6% for spiral_sq_typ and by -9.6% and +7.7% for spiral_sq_max, and halving or
-doubling the depth moves the Q of spiral_sq_typ by -0.7% and +1.2%. signoff/pending keeps this open as
-study:substrate_spread until the core's spirals are checked at both ends.
+doubling the depth moves the Q of spiral_sq_typ by -0.7% and +1.2%. The kit gives no temperature coefficient for
+RSBLK either, so C_sub and G_sub keep their 27 C values at -40 and 85 C, although the resistivity of a lightly doped
+substrate changes with temperature. signoff/pending keeps both open as study:substrate_spread until the core's
+spirals are checked against them.
 
 ## Netlists
 
@@ -71,12 +80,12 @@ taken with LB grounded.
 |---|---|---|---|---|---|---|---|---|---|---|
 | spiral_sq_min | 1 | 10 | 24 | 0.004313 | 0.6574 | 0 | 0.0763 | 0.0253 | 2083 | 0.101 |
 | spiral_sq_typ | 3.25 | 210 | 1970 | 2.396 | 4.601 | 3.89 | 31.3 | 10.4 | 5.076 | 7.72 |
-| spiral_sq_max | 4 | 380 | 3640 | 3.727 | 2.883 | 35 | 174 | 57.5 | 0.9158 | 11.1 |
+| spiral_sq_max | 4 | 380 | 3640 | 3.727 | 2.881 | 35 | 174 | 57.5 | 0.9158 | 11.1 |
 
 ## Checks
 
 - signoff pex judges the extracted netlists against the schematics and against Magic's capacitance of the whole cell.
-  In the signoff run of this change our netlists held 0.4725, 87.35 and 492.7 fF against Magic's 0.8426, 67.85 and
+  In the signoff run of this change our netlists held 0.4725, 87.35 and 492.4 fF against Magic's 0.8426, 67.85 and
   378.6 fF for the min, typ and max spirals. signoff counts Cox and CSi as one sum although they sit in series. The
   smallest spiral held only 0.20 fF, under the required half, until the leads' capacitance was added, because its
   2 um lines are mostly fringe, which the model leaves out.
@@ -87,5 +96,6 @@ taken with LB grounded.
 - The gallery's fault spiral_model_tc_sign makes the model's resistivity fall with temperature. In the signoff run
   of this change it moved Q by 37.4% at the slow corner, and spiral_q_model failed at four of the five corners.
 - tests/test_jenei.py and tests/test_yue.py compare Ls, Rs, Cs, Cox, CSi and RSi with hand calculations at one
-  geometry, and the paper's Q formula with the Q of the model's impedance. tests/test_subckt.py runs the model file
-  in ngspice at three temperatures and rtm2 values against the closed form, for the typical and the smallest spiral.
+  geometry, and the paper's Q formula with the Q of the model's impedance. tests/test_subckt.py runs the model text
+  that the generator writes in ngspice at three temperatures and rtm2 values against the closed form, for the typical
+  and the smallest spiral. signoff's rebuilt check holds the committed models/inductor2.spice equal to that text.
