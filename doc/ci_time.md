@@ -8,7 +8,9 @@ that may have only 2 cores, so `make check` must stay under about 100 CPU minute
 | `.ci/run` on a clean clone of commit 4e349ea, empty HOME | 8 | 21.3 s | 58.6 s + 6.3 s |
 | `taskset -c 0,1 make check` in the same clone | 2 | 36.6 s | 51.3 s + 5.2 s |
 | `.ci/run` on a clean clone of commit 08b1ba2, empty HOME, with two more gallery faults | 8 | 21.5 s | 53.5 s + 6.4 s |
+| `.ci/run` on a clean clone of commit 02317d8, empty HOME, with the spiral model, pex and the spiral_ac bench | 8 | 23.9 s | 66.1 s + 8.9 s |
+| `taskset -c 0,1 make check` in the same clone, after `rm -rf build` | 2 | 36.1 s | 55.8 s + 7.7 s |
 
 The runs were made on 2026-12-25 on the development machine. Most of the time is signoff's DRC and LVS of the three
-gallery spirals and the re-run of DRC under the planted spacing fault. No bench runs yet, so whether signoff runs
-benches in parallel is not measured yet.
+gallery spirals and the re-runs under the planted faults. The only bench so far, spiral_ac, is one AC point per corner
+and takes well under a second a run, so whether signoff runs benches in parallel is not measured yet.

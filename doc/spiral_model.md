@@ -85,16 +85,16 @@ taken with LB grounded.
 ## Checks
 
 - signoff pex judges the extracted netlists against the schematics and against Magic's capacitance of the whole cell.
-  In the signoff run of this change our netlists held 0.4725, 87.35 and 492.4 fF against Magic's 0.8426, 67.85 and
-  378.6 fF for the min, typ and max spirals. signoff counts Cox and CSi as one sum although they sit in series. The
+  In the gallery's signoff run of commit 02317d8 (the `make check` on 2 cores in doc/ci_time.md) our netlists held
+  0.4725, 87.35 and 492.4 fF against Magic's 0.8426, 67.85 and 378.6 fF for the min, typ and max spirals. signoff counts Cox and CSi as one sum although they sit in series. The
   smallest spiral held only 0.20 fF, under the required half, until the leads' capacitance was added, because its
   2 um lines are mostly fringe, which the model leaves out.
 - The bench benches/spiral_ac.sp drives spiral_sq_typ at LA with LB on the supply and prints L and Q from an ngspice
   AC run at 2.45 GHz. Its post script computes the same one-port from the closed-form model at the corner's
   temperature and rtm2, and the gallery's rows spiral_l_model and spiral_q_model hold the difference under 0.1% at all
-  five corners. The run of this change printed 0.0000% at each corner, with Q from 5.51 (slow) to 11.93 (fast).
-- The gallery's fault spiral_model_tc_sign makes the model's resistivity fall with temperature. In the signoff run
-  of this change it moved Q by 37.4% at the slow corner, and spiral_q_model failed at four of the five corners.
+  five corners. The same run printed 0.0000% at each corner, with Q from 5.51 (slow) to 11.93 (fast).
+- The gallery's fault spiral_model_tc_sign makes the model's resistivity fall with temperature. In the same run it
+  moved Q by 37.4% at the slow corner, and spiral_q_model failed at four of the five corners.
 - tests/test_jenei.py and tests/test_yue.py compare Ls, Rs, Cs, Cox, CSi and RSi with hand calculations at one
   geometry, and the paper's Q formula with the Q of the model's impedance. tests/test_subckt.py runs the model text
   that the generator writes in ngspice at three temperatures and rtm2 values against the closed form, for the typical
