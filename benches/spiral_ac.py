@@ -1,23 +1,14 @@
-import json
 import os
 import sys
 from pathlib import Path
 
-from dubtank.inductor.geometry import Spiral
+from dubtank.gallery import read_drawn
 from dubtank.inductor.yue import load_substrate, spiral_model
 from dubtank.sim import SimError, read_figures
 from dubtank.stack import load_stack
 
 CELL = "spiral_sq_typ"
 F_BENCH = 2.45e9  # Hz, as in spiral_ac.sp
-
-
-def drawn_spiral(path):
-    try:
-        drawn = json.loads(Path(path).read_text())
-        return Spiral(drawn["shape"], n=drawn["n"], w=drawn["w_um"], s=drawn["s_um"], d_in=drawn["d_in_um"])
-    except (OSError, ValueError, KeyError, TypeError) as error:
-        raise SimError(f"{path}: no drawn geometry ({error})") from error
 
 
 def compare(simulated, model):
@@ -46,7 +37,7 @@ def main():
 
     try:
         simulated = read_figures((folder / "run.log").read_text(), ("l_nh", "q"), folder / "run.log")
-        spiral = drawn_spiral(Path("build/extracted") / f"{CELL}.json")
+        spiral = read_drawn(Path("build/extracted") / f"{CELL}.json")
         stack = load_stack()
         model = spiral_model(spiral, stack, load_substrate(stack), f=F_BENCH, temp_c=temp_c, rtm2=rtm2)
         figures = compare(simulated, model)

@@ -1,7 +1,10 @@
 import json
 from dataclasses import replace
 
+import pytest
+
 from dubtank import gallery
+from dubtank.layout.measure import MeasureError
 from dubtank.layout.spiral import write_spiral_gds
 
 
@@ -57,3 +60,13 @@ def test_extraction_of_a_missing_layout_fails(tmp_path, capsys):
     assert "FAIL spiral_sq_max" in capsys.readouterr().out
     assert not (tmp_path / "extracted" / "spiral_sq_max.spice").exists()
     assert not (tmp_path / "extracted" / "spiral_sq_max.json").exists()
+
+
+def test_drawn_geometry_reads_back(tmp_path):
+    spiral = gallery.SPIRALS["spiral_sq_typ"]
+    gallery.write_drawn(tmp_path / "drawn.json", "spiral_sq_typ", tmp_path / "spiral_sq_typ.gds", spiral)
+    assert gallery.read_drawn(tmp_path / "drawn.json") == spiral
+
+    (tmp_path / "drawn.json").write_text('{"shape": "square", "n": 3.25}')
+    with pytest.raises(MeasureError, match="no drawn geometry"):
+        gallery.read_drawn(tmp_path / "drawn.json")

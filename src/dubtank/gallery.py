@@ -34,6 +34,21 @@ def build(out):
         print(f"{name}: {out / 'gds' / name}.gds")
 
 
+def write_drawn(path, name, gds, spiral):
+    drawn = {"cell": name, "gds": str(gds), "shape": spiral.shape, "n": spiral.n, "w_um": spiral.w,
+             "s_um": spiral.s, "d_in_um": spiral.d_in}
+    Path(path).write_text(json.dumps(drawn, indent=1) + "\n")
+
+
+def read_drawn(path):
+    """The spiral that the extraction measured, as written beside its netlist."""
+    try:
+        drawn = json.loads(Path(path).read_text())
+        return Spiral(drawn["shape"], n=drawn["n"], w=drawn["w_um"], s=drawn["s_um"], d_in=drawn["d_in_um"])
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise MeasureError(f"{path}: no drawn geometry ({error})") from error
+
+
 def extract(out):
     """Write each spiral's own extracted netlist from its GDS as re-measured, so the model follows the drawing."""
     stack = load_stack()
@@ -52,9 +67,7 @@ def extract(out):
                 (out / "extracted" / f"{name}{suffix}").unlink(missing_ok=True)
             continue
         (out / "extracted" / f"{name}.spice").write_text(text)
-        drawn = {"cell": name, "gds": str(path), "shape": spiral.shape, "n": spiral.n, "w_um": spiral.w,
-                 "s_um": spiral.s, "d_in_um": spiral.d_in}
-        (out / "extracted" / f"{name}.json").write_text(json.dumps(drawn, indent=1) + "\n")
+        write_drawn(out / "extracted" / f"{name}.json", name, path, spiral)
         print(f"{name}: {out / 'extracted' / name}.spice")
     print(f"extract: {len(SPIRALS) - failures} written, {failures} failed")
     return 1 if failures else 0

@@ -6,9 +6,9 @@ import subprocess
 from pathlib import Path
 
 from dubtank.kit import KIT, kit_root
+from dubtank.stack import NUMBER
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
-NUMBER = re.compile(r"[-+]?(?:\d+(?:\.\d*)?|\.\d+)(?:[eE][-+]?\d+)?")
 # ngspice drops a line it cannot read with only a warning and goes on, so that counts as an error too
 ERROR = re.compile(r"^\s*(?:Error|ERROR)\b|\berror:|\bignored!", re.IGNORECASE)
 RUN_LIMIT_S = 600  # hung runs only; every bench ends by its step count
