@@ -11,16 +11,22 @@ from dubtank.layout.spiral import write_spiral_gds
 def test_built_gallery_passes(tmp_path, capsys):
     gallery.build(tmp_path)
     assert gallery.remeasure(tmp_path) == 0
-    assert "remeasure: 3 passed, 0 failed" in capsys.readouterr().out
+    assert "remeasure: 6 passed, 0 failed" in capsys.readouterr().out
 
 
-def test_short_spiral_in_gallery_fails(tmp_path, capsys):
+def test_gallery_holds_both_shapes_at_three_sizes():
+    shapes = [spiral.shape for spiral in gallery.SPIRALS.values()]
+    assert shapes.count("square") == 3 and shapes.count("octagon") == 3
+
+
+@pytest.mark.parametrize("name", ["spiral_sq_typ", "spiral_oct_typ"])
+def test_short_spiral_in_gallery_fails(tmp_path, capsys, name):
     gallery.build(tmp_path)
-    spiral = gallery.SPIRALS["spiral_sq_typ"]
-    write_spiral_gds(replace(spiral, n=spiral.n - 0.25), tmp_path / "gds" / "spiral_sq_typ.gds", "spiral_sq_typ")
+    spiral = gallery.SPIRALS[name]
+    write_spiral_gds(replace(spiral, n=spiral.n - 0.25), tmp_path / "gds" / f"{name}.gds", name)
     assert gallery.remeasure(tmp_path) == 1
     out = capsys.readouterr().out
-    assert "FAIL spiral_sq_typ: n = 3, requested 3.25" in out
+    assert f"FAIL {name}: n = 3, requested 3.25" in out
 
 
 def test_missing_gallery_file_fails(tmp_path, capsys):
@@ -44,7 +50,7 @@ def test_extracted_netlists_follow_the_drawing(tmp_path, capsys):
     spiral = gallery.SPIRALS["spiral_sq_typ"]
     write_spiral_gds(replace(spiral, n=spiral.n - 0.25), tmp_path / "gds" / "spiral_sq_typ.gds", "spiral_sq_typ")
     assert gallery.extract(tmp_path) == 0
-    assert "extract: 3 written, 0 failed" in capsys.readouterr().out
+    assert "extract: 6 written, 0 failed" in capsys.readouterr().out
 
     text = (tmp_path / "extracted" / "spiral_sq_typ.spice").read_text()
     assert "XL1 LA LB VSS inductor2 w=10u s=5u d=100u nr_r=3 ls=" in text

@@ -17,6 +17,9 @@ SPIRALS = {
     "spiral_sq_min": Spiral("square", n=1, w=2, s=2, d_in=2),
     "spiral_sq_typ": Spiral("square", n=3.25, w=10, s=5, d_in=100),
     "spiral_sq_max": Spiral("square", n=4, w=30, s=5, d_in=75),
+    "spiral_oct_min": Spiral("octagon", n=1, w=2, s=2, d_in=3.305),
+    "spiral_oct_typ": Spiral("octagon", n=3.25, w=10, s=5, d_in=100),
+    "spiral_oct_max": Spiral("octagon", n=4, w=30, s=5, d_in=75),
 }
 
 GENERATOR = "python3 -m dubtank.gallery build"

@@ -1,7 +1,10 @@
 from dataclasses import dataclass, field
 
+import math
+
 import klayout.db as kdb
 
+from dubtank.inductor import geometry
 from dubtank.inductor.geometry import GRID_NM, Spiral
 from dubtank.layout.layers import LAYERS
 
@@ -23,16 +26,30 @@ class Measured:
     turns_left: bool = True
     unexplained_um: list = field(default_factory=list)
     lengths_um: list = field(default_factory=list)  # centrelines corner to corner, all but the last segment
+    diagonal: list = field(default_factory=list)  # per segment, octagons only
+    step_um: float = 0.0  # w + s from the sides across the hole, octagons only
 
     @property
     def n(self):
+        if self.shape == "octagon":
+            return (self.segments + 1) / 8
         return self.segments / 4
 
     def spiral(self):
         """The drawn spiral in the generator's terms, for its model: mean width, mean space, measured d_in.
 
-        Below 1.25 turns no turn faces another one turn out, so s is the step between segments 0 and 2.
+        Only the orthogonal sides count, because a diagonal's width is rounded to the grid. Below 1.25 turns no turn
+        faces another one turn out, so s is the step between the sides across the hole.
         """
+        if self.shape == "octagon":
+            if not self.widths_um or self.step_um <= 0:
+                raise MeasureError(f"{self.segments} segments are too few to size an octagon")
+            straight = [not value for value in self.diagonal]
+            widths = [width for width, keep in zip(self.widths_um, straight) if keep]
+            spaces = [space for space, keep in zip(self.spaces_um, straight) if keep]
+            w = _on_grid(sum(widths) / len(widths))
+            s = _on_grid(sum(spaces) / len(spaces)) if spaces else _on_grid(self.step_um - w)
+            return Spiral(self.shape, n=self.n, w=w, s=s, d_in=_on_grid(self.d_in_um))
         if not self.widths_um or len(self.lengths_um) < 3:
             raise MeasureError(f"{self.segments} segments are too few to size a spiral")
         w = _on_grid(sum(self.widths_um) / len(self.widths_um))
@@ -129,7 +146,7 @@ def measure(path):
     if vias.is_empty():
         raise MeasureError(f"{path}: no TopVia2 inside the IND area, so no inner end")
     if not _is_manhattan(metal):
-        raise MeasureError(f"{path}: TopMetal2 has non-Manhattan edges, which only a square spiral may not have")
+        return _measure_octagon(path, ind, metal, vias)
 
     box = ind.bbox()
     limit = 2 * (box.width() + box.height())
@@ -238,6 +255,134 @@ def measure(path):
     )
 
 
+# OCTAGON
+# An octagon's trace is one polygon whose outline runs from the lead's cut at the IND edge along one side of the
+# trace to the inner end and back along the other side. Each segment is a pair of antiparallel outline edges, one
+# from each side, so the two sides must have the same number of edges.
+
+def _line(edge):
+    """Unit normal to the right of the edge's direction and the line's constant, in scaled units."""
+    dx, dy = edge.dx(), edge.dy()
+    length = math.hypot(dx, dy)
+    normal = (dy / length, -dx / length)
+    return normal, normal[0] * edge.p1.x + normal[1] * edge.p1.y
+
+
+def _distance(first, second):
+    """Distance between two parallel or antiparallel edges' lines."""
+    normal, constant = _line(first)
+    return abs(normal[0] * second.p1.x + normal[1] * second.p1.y - constant)
+
+
+def _direction(edge):
+    dx, dy = edge.dx(), edge.dy()
+    if dx and dy and abs(dx) != abs(dy):
+        return None
+    return ((dx > 0) - (dx < 0), (dy > 0) - (dy < 0))
+
+
+def _crossing(first, second):
+    """Crossing point of the lines through two non-parallel edges."""
+    (a1, b1), c1 = _line(first)
+    (a2, b2), c2 = _line(second)
+    det = a1 * b2 - a2 * b1
+    return ((c1 * b2 - c2 * b1) / det, (a1 * c2 - a2 * c1) / det)
+
+
+def _midline(inner, outer):
+    """The centreline of a segment as an edge along its travel, halfway between its two outline edges."""
+    shift = kdb.Vector((outer.p2.x - inner.p1.x) // 2, (outer.p2.y - inner.p1.y) // 2)
+    start = kdb.Point(inner.p1.x + shift.x, inner.p1.y + shift.y)
+    return kdb.Edge(start, kdb.Point(start.x + inner.dx(), start.y + inner.dy()))
+
+
+def _measure_octagon(path, ind, metal, vias):
+    box = ind.bbox()
+    coils = [polygon for polygon in metal.each() if polygon.inside(vias.bbox().center())]
+    if len(coils) != 1:
+        raise MeasureError(f"{path}: the inner TopVia2 is not under one TopMetal2 trace")
+    coil = coils[0]
+    if coil.holes():
+        raise MeasureError(f"{path}: the TopMetal2 trace encloses a hole, so it is not one spiral")
+    points = list(coil.each_point_hull())
+    edges = [kdb.Edge(points[k], points[(k + 1) % len(points)]) for k in range(len(points))]
+
+    # OUTER AND INNER ENDS
+    boundary = kdb.Edges([kdb.Edge(box.p1, kdb.Point(box.right, box.bottom)),
+                          kdb.Edge(kdb.Point(box.right, box.bottom), box.p2),
+                          kdb.Edge(box.p2, kdb.Point(box.left, box.top)),
+                          kdb.Edge(kdb.Point(box.left, box.top), box.p1)])
+    cuts = [k for k, edge in enumerate(edges) if not (kdb.Edges([edge]) & boundary).is_empty()
+            and (kdb.Edges([edge]) & boundary).length() == edge.length()]
+    if len(cuts) != 1:
+        raise MeasureError(f"{path}: {len(cuts)} outline edges lie on the IND edge, expected the outer lead's one")
+    if len(edges) % 2:
+        raise MeasureError(f"{path}: the trace has {len(edges)} outline edges, so its two sides cannot pair up")
+    half = len(edges) // 2
+    cut = cuts[0]
+    count = half - 1
+    if count > 8 * 100:
+        raise MeasureError(f"{path}: more than {8 * 100} segments")
+    if count < 3:
+        raise MeasureError(f"{path}: {count} segments, too few for a spiral")
+
+    # SEGMENTS FROM THE INNER END OUT
+    # The outline runs clockwise, so an edge that runs outwards has the trace on its right
+    forward = [edges[(cut + half + 1 + k) % len(edges)] for k in range(count)]
+    backward = [edges[(cut + half - 1 - k) % len(edges)] for k in range(count)]
+    headings = []
+    for k, (left, right) in enumerate(zip(forward, backward)):
+        heading = _direction(left)
+        if heading is None or _direction(right) != (-heading[0], -heading[1]):
+            raise MeasureError(f"{path}: the sides of segment {k} are not a straight trace at 0 or 45 degrees")
+        headings.append(heading)
+    turns = [headings[k][0] * headings[k + 1][1] - headings[k][1] * headings[k + 1][0] for k in range(count - 1)]
+    if not (all(turn > 0 for turn in turns) or all(turn < 0 for turn in turns)):
+        raise MeasureError(f"{path}: the trace does not turn the same way at every corner")
+    turns_left = turns[0] > 0
+    if any(abs(heading[0]) == abs(heading[1]) for heading in headings[::2]) or \
+            any(abs(heading[0]) != abs(heading[1]) for heading in headings[1::2]):
+        raise MeasureError(f"{path}: the trace does not alternate orthogonal and diagonal sides")
+    inner, outer = (forward, backward) if turns_left else (backward, forward)
+
+    # WIDTHS, SPACES AND INNER DIAMETER
+    to_um = 1 / (SCALE * 1000)
+    widths = [_distance(a, b) for a, b in zip(inner, outer)]
+    spaces = []
+    for k in range(count - 8):
+        if _direction(inner[k + 8]) != _direction(inner[k]):
+            raise MeasureError(f"{path}: segment {k + 8} does not run beside segment {k}")
+        spaces.append(_distance(outer[k], inner[k + 8]))
+    if count < 5:
+        raise MeasureError(f"{path}: no side faces the innermost segment")
+    d_in = _distance(inner[0], inner[4])
+    step = _distance(_midline(inner[2], outer[2]), _midline(inner[6], outer[6])) - \
+        _distance(_midline(inner[0], outer[0]), _midline(inner[4], outer[4])) if count >= 7 else 0
+
+    # CENTRELINE
+    centres = [_midline(a, b) for a, b in zip(inner, outer)]
+    start_edge = edges[(cut + half) % len(edges)]
+    middle = ((start_edge.p1.x + start_edge.p2.x) / 2, (start_edge.p1.y + start_edge.p2.y) / 2)
+    first = (middle[0] + headings[0][0] * widths[0] / 2, middle[1] + headings[0][1] * widths[0] / 2)
+    corners = [first] + [_crossing(a, b) for a, b in zip(centres[:-1], centres[1:])]
+    lengths = [math.dist(a, b) for a, b in zip(corners[:-1], corners[1:])]
+
+    unexplained = [polygon.bbox() for polygon in metal.each() if polygon != coil]
+    return Measured(
+        shape="octagon",
+        segments=count,
+        widths_um=[round(v * to_um, 4) for v in widths],
+        spaces_um=[round(v * to_um, 4) for v in spaces],
+        d_in_um=round(d_in * to_um, 4),
+        turns_left=turns_left,
+        unexplained_um=[(round(b.left * to_um, 4), round(b.bottom * to_um, 4), round(b.right * to_um, 4),
+                         round(b.top * to_um, 4)) for b in unexplained],
+        lengths_um=[round(v * to_um, 4) for v in lengths],
+        diagonal=[bool(k % 2) for k in range(count)],
+        step_um=round(step * to_um, 4),
+    )
+
+
 def compare(request, measured, tolerance_um=GRID_NM / 2000):
     """Differences between a drawn spiral and its request, one line each; empty when they agree.
 
@@ -248,12 +393,20 @@ def compare(request, measured, tolerance_um=GRID_NM / 2000):
         problems.append(f"shape {measured.shape}, requested {request.shape}")
     if measured.segments != request.segment_count:
         problems.append(f"n = {measured.n:g}, requested {request.n:g}")
+    diagonal = measured.diagonal or [False] * len(measured.widths_um)
+    if request.shape == "octagon":
+        wide = geometry.diagonal_width_nm(request) / math.sqrt(2) / 1000
+        apart = geometry.diagonal_space_nm(request) / math.sqrt(2) / 1000
     for k, width in enumerate(measured.widths_um):
-        if abs(width - request.w) > tolerance_um:
-            problems.append(f"segment {k} is {width:g} um wide, requested w = {request.w:g} um")
+        expected = wide if k < len(diagonal) and diagonal[k] and request.shape == "octagon" else request.w
+        if abs(width - expected) > tolerance_um:
+            problems.append(f"segment {k} is {width:g} um wide, requested w = {request.w:g} um"
+                            + (f" ({expected:.4f} um on a diagonal)" if expected != request.w else ""))
     for k, space in enumerate(measured.spaces_um):
-        if abs(space - request.s) > tolerance_um:
-            problems.append(f"segment {k} is {space:g} um from the next turn, requested s = {request.s:g} um")
+        expected = apart if k < len(diagonal) and diagonal[k] and request.shape == "octagon" else request.s
+        if abs(space - expected) > tolerance_um:
+            problems.append(f"segment {k} is {space:g} um from the next turn, requested s = {request.s:g} um"
+                            + (f" ({expected:.4f} um on a diagonal)" if expected != request.s else ""))
     if abs(measured.d_in_um - request.d_in) > tolerance_um:
         problems.append(f"d_in = {measured.d_in_um:g} um, requested {request.d_in:g} um")
     for x0, y0, x1, y1 in measured.unexplained_um:

@@ -1,4 +1,7 @@
+import math
+
 import gdstk
+import klayout.db as kdb
 
 from dubtank.inductor import geometry
 from dubtank.kit import drc_rule
@@ -40,6 +43,30 @@ def check_request(spiral):
     if size > nofill_limit + 1e-9:
         raise SpiralRuleError(
             f"the IND area is {size:g} um wide, above GFil.i ({nofill_limit:g} um for GatPoly:nofill)")
+    if spiral.shape == "octagon":
+        check_octagon(spiral, width_rule, slit_width)
+
+
+def check_octagon(spiral, width_rule, slit_width):
+    """Refuse an octagon whose diagonals or inner corners break the rules that the square meets by its sizes."""
+    problems = geometry.octagon_problems(spiral)
+    if problems:
+        raise SpiralRuleError(f"the octagon cannot be drawn: {problems[0]}")
+    diagonal = geometry.diagonal_width_nm(spiral) / math.sqrt(2) / 1000
+    if diagonal < width_rule - 1e-9:
+        raise SpiralRuleError(f"the diagonals are {diagonal:.4f} um wide, below TM2.a ({width_rule} um)")
+    if diagonal > slit_width + 1e-9:
+        raise SpiralRuleError(f"the diagonals are {diagonal:.4f} um wide, above Slt.c ({slit_width} um)")
+
+    # The cut corners bring the hole's sides closer than d_in, so the notch is measured on the drawn trace
+    s_nm = round(spiral.s * 1000)
+    trace = kdb.Region(kdb.Polygon([kdb.Point(round(x), round(y)) for x, y in
+                                    geometry.octagon_chain_nm(spiral, -1) + geometry.octagon_chain_nm(spiral, 1)[::-1]]))
+    pairs = list(trace.space_check(s_nm).each())
+    if pairs:
+        closest = min(pair.distance() for pair in pairs) / 1000
+        raise SpiralRuleError(f"the octagon's hole is {closest:.4f} um across a cut corner, below s = {spiral.s:g} um "
+                              f"(d_in is too small for an octagon)")
 
 
 def ind_box_nm(spiral):
@@ -62,13 +89,30 @@ def _rect(box, layer):
 
 
 def turn_boxes_nm(spiral):
-    """One rectangle per segment, with square ends that fill the corners."""
+    """One rectangle per side of the square spiral, with square ends that fill the corners."""
     w, _, _ = spiral.nm()
     half = w / 2
     boxes = []
-    for (x0, y0), (x1, y1) in geometry.segments_nm(spiral):
+    corners = geometry.square_corners_nm(spiral)
+    for (x0, y0), (x1, y1) in zip(corners[:-1], corners[1:]):
         boxes.append(_box(min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half))
     return boxes
+
+
+def turn_shapes(spiral):
+    """The turns on TopMetal2: a rectangle per side of a square, one polygon for an octagon."""
+    layer, datatype = LAYERS["TopMetal2"]
+    if spiral.shape == "square":
+        return [_rect(box, LAYERS["TopMetal2"]) for box in turn_boxes_nm(spiral)]
+    inner = geometry.octagon_chain_nm(spiral, -1)
+    outer = geometry.octagon_chain_nm(spiral, 1)
+    points = [(round(x), round(y)) for x, y in inner + outer[::-1]]
+    return [gdstk.Polygon(points, layer=layer, datatype=datatype)]
+
+
+def pad_x_nm(spiral):
+    """Left edge of the w by w via pad at the inner end."""
+    return 0 if spiral.shape == "square" else geometry.octagon_start_nm(spiral)
 
 
 def via_array_nm(x0, y0, size):
@@ -102,8 +146,9 @@ def substrate_tie(x0, y0, length):
     for k in range(count):
         y = y0 + enclosure + k * CONTACT_PITCH_NM
         shapes.append(_rect((x0 + enclosure, y, x0 + enclosure + CONTACT_NM, y + CONTACT_NM), LAYERS["Cont"]))
-    centre = (x0 + TIE_WIDTH_NM // 2, y0 + length // 2)
-    shapes += pin_box("Metal1", (x0, y0 + length // 2 - 500, x0 + TIE_WIDTH_NM, y0 + length // 2 + 500), "VSS")
+    middle = y0 + length // 2 - (length // 2) % geometry.GRID_NM
+    centre = (x0 + TIE_WIDTH_NM // 2, middle)
+    shapes += pin_box("Metal1", (x0, middle - 500, x0 + TIE_WIDTH_NM, middle + 500), "VSS")
     return shapes, centre
 
 
@@ -130,7 +175,8 @@ def outer_lead_nm(spiral):
 def underpass_box_nm(spiral):
     """The TopMetal1 underpass from the inner via pad down to the end of the LB stub."""
     w, _, _ = spiral.nm()
-    return (0, ind_box_nm(spiral)[1] - STUB_NM, w, w)
+    x = pad_x_nm(spiral)
+    return (x, ind_box_nm(spiral)[1] - STUB_NM, x + w, w)
 
 
 def lead_lengths_um(spiral):
@@ -145,10 +191,15 @@ def lead_lengths_um(spiral):
 
 def underpass_crossings(spiral):
     """Number of turns that the underpass crosses below the via pad, each a w by w overlap."""
+    w, _, _ = spiral.nm()
     x0, y0, x1, _ = underpass_box_nm(spiral)
-    below_pad = (x0, y0, x1, 0)
-    return sum(1 for box in turn_boxes_nm(spiral)
-               if box[0] < below_pad[2] and box[2] > below_pad[0] and box[1] < below_pad[3] and box[3] > below_pad[1])
+    below_pad = gdstk.rectangle((x0, y0), (x1, 0))
+    overlaps = gdstk.boolean(turn_shapes(spiral), below_pad, "and")
+    for piece in overlaps:
+        if abs(piece.area() - w * w) > 1:
+            raise SpiralRuleError(f"the underpass crosses the turns in a piece of {piece.area() / 1e6:g} um2, "
+                                  f"not a w by w square")
+    return len(overlaps)
 
 
 def spiral_cell(spiral, name="spiral", lib=None):
@@ -158,7 +209,7 @@ def spiral_cell(spiral, name="spiral", lib=None):
     cell = gdstk.Cell(name)
 
     # TURNS
-    turns = [_rect(box, LAYERS["TopMetal2"]) for box in turn_boxes_nm(spiral)]
+    turns = turn_shapes(spiral)
     ind = ind_box_nm(spiral)
 
     # OUTER LEAD (LA)
@@ -168,10 +219,11 @@ def spiral_cell(spiral, name="spiral", lib=None):
     cell.add(*merged)
 
     # UNDERPASS (LB)
-    pad = (0, 0, w, w)
+    x = pad_x_nm(spiral)
+    pad = (x, 0, x + w, w)
     underpass = underpass_box_nm(spiral)
-    lb_pin = (0, ind[1], w, ind[1] + PIN_DEPTH_NM)
-    lb_stub = (0, ind[1] - STUB_NM, w, ind[1])
+    lb_pin = (x, ind[1], x + w, ind[1] + PIN_DEPTH_NM)
+    lb_stub = (x, ind[1] - STUB_NM, x + w, ind[1])
     cell.add(_rect(underpass, LAYERS["TopMetal1"]))
     for box in via_array_nm(pad[0], pad[1], w):
         cell.add(_rect(box, LAYERS["TopVia2"]))
