@@ -3,7 +3,7 @@ export PYTHONPATH := src
 
 PYTHON ?= python3
 
-.PHONY: all gallery extract views test remeasure signoff check clean
+.PHONY: all gallery extract views test remeasure wideline signoff check clean
 
 all: extract
 
@@ -26,11 +26,15 @@ test:
 remeasure: gallery
 	$(PYTHON) -m dubtank.gallery remeasure --out build
 
+# Our own wide-line spacing check, with TM2.bR applied inside the IND area too
+wideline: gallery
+	$(PYTHON) -m dubtank.rules.wide_line build/gds/*.gds
+
 signoff: extract
 	signoff run signoff/gallery.toml
 	signoff run signoff/vco_core.toml
 
-check: test remeasure signoff
+check: test remeasure wideline signoff
 
 clean:
 	rm -rf build

@@ -74,8 +74,9 @@ Findings R1 to R12
      - Part done. ``src/dubtank/stack.py`` reads TC1RSTM2 (3800 ppm/K) and RSTM2 min, target and max (7.5, 11 and
        14.5 mohm/sq), with ``tests/test_stack.py``. Rs in ``src/dubtank/inductor/yue.py`` and in the inductor2 model
        follows temperature and rtm2 (``tests/test_yue.py``, and ``tests/test_subckt.py`` in ngspice at -40, 27 and
-       85 C). The gallery's spiral_ac bench runs at all five corners. Q against ngspice AC as the invariant of the
-       plan is held open by ``invariant:q_within_5pct_of_ac``.
+       85 C). The gallery's spiral_ac bench runs at all five corners. ``tests/test_q_invariant.py`` compares the
+       closed-form Q and self-resonance with ngspice AC runs of six geometries of each shape at 27 and 85 C
+       (96 Q points and 24 self-resonances, all within 1e-6, doc/q_invariant.md).
    * - R6
      - BSA edges
      - The paper's last midpoint differs from a sequential search by up to 1.96 um for 24% of roots. At n = 1 the d+
@@ -102,8 +103,9 @@ Findings R1 to R12
      - s must be at least 5 um where w is above 5 um, both in the generator and in the optimiser's floor. Our
        wide-line check applies inside IND too.
      - Part done. The generator refuses s below 5 um where w is above 5 um, naming TM2.bR, and refuses w or s below
-       TM2.a or TM2.b (``tests/test_spiral.py``). The wide-line check is ``unbuilt:wide_line_check``. The optimiser
-       floor comes with ``unbuilt:optimiser``.
+       TM2.a or TM2.b (``tests/test_spiral.py``). Our wide-line check (``src/dubtank/rules/wide_line.py``) runs on
+       every gallery cell in ``make wideline``, inside IND too, with ``tests/test_wide_line.py`` at w 5.00 and
+       5.005 um and run 50 and 50.005 um. The optimiser floor comes with ``unbuilt:optimiser``.
    * - R9
      - Memory of parallel runs
      - 8 runs at 4 GB exceed 24 GiB. A 10 us pnoise run that saves every node writes about 6 GB.
@@ -133,7 +135,9 @@ Findings R1 to R12
      - medium
      - Vertices are chosen so that every diagonal is exactly 45 degrees on the 5 nm grid. The pnoise bench lists its
        figure in as_printed.
-     - Not built. ``unbuilt:spiral_octagon`` and ``unbuilt:pnoise_bench``.
+     - Octagon done. ``tests/test_octagon.py`` checks every vertex and diagonal of eight octagons, and signoff drc
+       passes spiral_oct_min, spiral_oct_typ and spiral_oct_max (W1 to W3 below). The pnoise bench is
+       ``unbuilt:pnoise_bench``.
 
 Second review, S1 to S5
 -----------------------
@@ -309,3 +313,67 @@ These cases were found while the spiral model and the spiral's own extraction we
      - None in the spiral's cell. doc/spiral_model.md states it. The core's extraction adds the leads from the
        Greenhouse sum.
      - Held open by ``unbuilt:spiral_coupling``.
+
+Findings of the octagon and the wide-line check
+-----------------------------------------------
+
+These cases were found while the octagonal spiral, its Q invariant and our wide-line check were built. The probe of W2
+drew 126 octagons outside CI (n from 1 to 3 in quarter turns, w from 2 to 30 um, each at its smallest d_in and at
+77.775 um) and ran them through ``signoff run --only drc`` on a configuration under build/, which is not committed.
+Every cell passed DRC and our wide-line check.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 7 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - A 30 um octagon with its diagonals 42.425 um wide along an axis (29.9995 um) failed the kit's Slt.c at 12 bends
+       of spiral_oct_max. The kit's check erodes and regrows the metal, and a 135 degree bend between a 30 um side and
+       a diagonal less than a grid step narrower leaves slivers that it reports.
+     - medium
+     - Diagonals are rounded to the nearest grid step and kept one step below the widest diagonal that Slt.c allows
+       (42.42 um along an axis at w = 30 um). The generator refuses a diagonal outside TM2.a or Slt.c.
+     - signoff drc of spiral_oct_max, ``tests/test_octagon.py`` (diagonal widths by hand, widths of eight octagons).
+   * - W2
+     - The cuts narrow the hole at its corners. spiral_oct_min drawn with d_in = 2 um, as the square's smallest, had
+       two spaces of 1.83 um inside the hole and failed TM2.b.
+     - medium
+     - The generator measures the drawn trace's own spaces and refuses any below s, so the smallest octagon is
+       drawn with d_in = 3.305 um. It also refuses a hole where the via pad reaches the first cut. That limit
+       steps once at a single grid step (30.045 um is drawn and 30.05 um refused at w = 30 um, 30.055 um drawn again)
+       because the cuts are snapped.
+     - ``tests/test_octagon.py`` (limits at one grid step), signoff drc of the gallery, the 126-cell probe.
+   * - W3
+     - spiral_oct_min's IND area is an odd number of grid steps high, and the VSS pin at the tie's middle fell half a
+       step off the grid (metal1_pin_Offgrid).
+     - low
+     - The tie's middle is snapped to the grid.
+     - ``tests/test_gallery.py`` (every shape and label of every gallery cell on the grid).
+   * - W4
+     - The kit's deck checks M1.e, M1.f, Mn.e, Mn.f and TM2.bR as the separation of the metal from its own wide
+       part, with KLayout's shielding on. The wide part's edges lie on the metal's own edges, so a gap between two
+       wide lines is never reported, only a wide line beside a narrow one.
+     - medium
+     - Our wide-line check turns shielding off and reports each gap once. It runs in ``make check`` on every gallery
+       cell.
+     - ``tests/test_wide_line.py`` (two wide lines, and a wide beside a narrow line in both orders).
+   * - W5
+     - The kit's LVS deck reads an octagon's w or s 1 to 5 nm off where it measures a diagonal, besides d = 0 and
+       nr_r = 1 as for the square.
+     - low
+     - None, as R1. The re-measure check compares diagonals with their drawn width and space.
+     - Held open by ``gallery:lvs:spiral_oct_*``. ``tests/test_octagon.py`` (re-measure).
+   * - W6
+     - The circular-inductor paper's self-resonance condition (Section 4, eq. 19) takes Ctot as a constant. Built
+       from Cox, Cs and the lead, it puts the self-resonance of a square at 14.5 GHz against 25.2 GHz (n = 4,
+       w = 10 um, s = 5 um, d_in = 80 um), because near resonance each shunt branch acts as Cox in series with CSi.
+     - medium
+     - The self-resonance is found where the full closed-form Q, with Cp and Rs taken at each frequency, crosses zero.
+       The optimiser's self-resonance bound must use the same function.
+     - ``tests/test_resonance.py`` (lossless estimate by hand), ``tests/test_q_invariant.py``. The optimiser is
+       ``unbuilt:optimiser``.

@@ -10,6 +10,7 @@ import pytest
 from dubtank import cli
 from dubtank.inductor import geometry
 from dubtank.inductor.geometry import Spiral
+from dubtank.inductor.resonance import self_resonance
 from dubtank.inductor.yue import load_substrate, spiral_model
 from dubtank.layout.measure import measure
 from dubtank.stack import load_stack
@@ -61,6 +62,61 @@ def test_json_matches_model(capsys, options, corner):
         assert (report["temp_c"], report["f_hz"]) == (85.0, 1e9)
 
 
+def test_octagon_json_matches_model(capsys, stack, substrate, tmp_path):
+    octagon = Spiral("octagon", n=3.25, w=10, s=5, d_in=100)
+    code, out, err = run(capsys, spiral_argv(shape="octagon", gds=tmp_path / "octagon.gds") + ["--json"])
+    assert (code, err) == (0, "")
+
+    report = json.loads(out)
+    expected = expected_report(octagon)
+    assert {key: report[key] for key in expected} == expected
+    assert report["shape"] == "octagon"
+    assert report["q"] == spiral_model(octagon, stack, substrate).q()
+    assert report["f_srf_hz"] == self_resonance(octagon, stack, substrate)
+    assert measure(tmp_path / "octagon.gds").spiral() == octagon
+
+
+def test_octagon_below_its_smallest_hole_is_refused(capsys):
+    code, out, err = run(capsys, spiral_argv(shape="octagon", n="1", w="2", s="2", din="3.3"))
+    assert (code, out) == (2, "")
+    assert "hole is 1.9940 um across a cut corner, below s = 2 um" in err
+
+
+CORNERS_SRF = {
+    "nominal": ({}, {}),
+    "hot_slow": ({"temp": "85", "rtm2": "1.318"}, {"temp_c": 85.0, "rtm2": 1.318}),
+    "cold_fast": ({"temp": "-40", "rtm2": "0.682"}, {"temp_c": -40.0, "rtm2": 0.682}),
+}
+
+
+@pytest.mark.parametrize("options, corner", CORNERS_SRF.values(), ids=CORNERS_SRF.keys())
+def test_json_self_resonance(capsys, stack, substrate, options, corner):
+    code, out, err = run(capsys, spiral_argv(**options) + ["--json"])
+    assert (code, err) == (0, "")
+    assert json.loads(out)["f_srf_hz"] == self_resonance(TYPICAL, stack, substrate, **corner)
+
+
+def test_self_resonance_ignores_f(capsys):
+    cli.main(spiral_argv() + ["--json"])
+    nominal = json.loads(capsys.readouterr().out)
+    cli.main(spiral_argv(f="1e9") + ["--json"])
+    low = json.loads(capsys.readouterr().out)
+
+    assert low["q"] != nominal["q"]
+    assert low["f_srf_hz"] == nominal["f_srf_hz"]
+
+
+def test_self_resonance_above_the_search_is_null(capsys):
+    # Ls = 4.3 pH and well under 1 fF resonate in the THz range
+    code, out, err = run(capsys, spiral_argv(n="1", w="2", s="2", din="2") + ["--json"])
+    assert (code, err) == (0, "")
+    assert json.loads(out)["f_srf_hz"] is None
+
+    code, out, err = run(capsys, spiral_argv(n="1", w="2", s="2", din="2"))
+    assert (code, err) == (0, "")
+    assert "f_srf           -  GHz, above the 200 GHz search" in out.splitlines()
+
+
 def test_corner_changes_model(capsys):
     cli.main(spiral_argv() + ["--json"])
     nominal = json.loads(capsys.readouterr().out)
@@ -78,7 +134,8 @@ def test_table_names_every_figure(capsys):
     assert (code, err) == (0, "")
 
     names = {line.split()[0] for line in out.splitlines() if line.strip()}
-    assert {"Ls", "Rs", "Cs", "Cox", "CSi", "RSi", "d_out", "l"} <= names
+    assert {"Ls", "Rs", "Cs", "Cox", "CSi", "RSi", "d_out", "l", "Q", "f_srf"} <= names
+    assert "f_srf       29.38  GHz at 27 C, rtm2 1" in out.splitlines()
 
 
 # LAYOUT

@@ -5,7 +5,8 @@ import pytest
 
 from dubtank import gallery
 from dubtank.layout.measure import MeasureError
-from dubtank.layout.spiral import write_spiral_gds
+from dubtank.inductor.geometry import GRID_NM
+from dubtank.layout.spiral import spiral_cell, write_spiral_gds
 
 
 def test_built_gallery_passes(tmp_path, capsys):
@@ -76,3 +77,13 @@ def test_drawn_geometry_reads_back(tmp_path):
     (tmp_path / "drawn.json").write_text('{"shape": "square", "n": 3.25}')
     with pytest.raises(MeasureError, match="no drawn geometry"):
         gallery.read_drawn(tmp_path / "drawn.json")
+
+
+@pytest.mark.parametrize("name", list(gallery.SPIRALS))
+def test_every_gallery_shape_is_on_grid(name):
+    # spiral_oct_min's IND area is an odd number of grid steps high, which once put the VSS pin half a step off
+    cell = spiral_cell(gallery.SPIRALS[name], name)
+    for polygon in cell.polygons:
+        assert all(value % GRID_NM == 0 for point in polygon.points for value in point), polygon.layer
+    for text in cell.labels:
+        assert all(value % GRID_NM == 0 for value in text.origin), text.text

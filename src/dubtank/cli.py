@@ -6,6 +6,7 @@ import sys
 from dubtank.inductor import geometry
 from dubtank.inductor.geometry import GeometryError, Spiral
 from dubtank.inductor.jenei import ModelError
+from dubtank.inductor.resonance import F_SEARCH_LIMIT, SearchLimitError, self_resonance
 from dubtank.inductor.yue import F_DESIGN, load_substrate, spiral_model
 from dubtank.kit import KitError
 from dubtank.layout.spiral import SpiralRuleError, check_request, write_spiral_gds
@@ -59,7 +60,15 @@ def spiral_report(args):
     spiral = Spiral(args.shape, n=args.n, w=args.w, s=args.s, d_in=args.din)
     check_request(spiral)
     stack = load_stack()
-    model = spiral_model(spiral, stack, load_substrate(stack), f=args.f, temp_c=args.temp, rtm2=args.rtm2)
+    substrate = load_substrate(stack)
+    model = spiral_model(spiral, stack, substrate, f=args.f, temp_c=args.temp, rtm2=args.rtm2)
+
+    # A spiral too small to resonate within the search is reported as null, not refused
+    try:
+        f_srf = self_resonance(spiral, stack, substrate, temp_c=args.temp, rtm2=args.rtm2)
+    except SearchLimitError:
+        f_srf = None
+
     if args.gds:
         write_spiral_gds(spiral, args.gds)
     return {
@@ -80,7 +89,14 @@ def spiral_report(args):
         "csi_f": model.csi,
         "rsi_ohm": model.rsi,
         "q": model.q(),
+        "f_srf_hz": f_srf,
     }
+
+
+def self_resonance_row(report):
+    if report["f_srf_hz"] is None:
+        return ("f_srf", "-", f"GHz, above the {F_SEARCH_LIMIT / 1e9:g} GHz search")
+    return ("f_srf", f"{report['f_srf_hz'] / 1e9:.4g}", f"GHz at {report['temp_c']:g} C, rtm2 {report['rtm2']:g}")
 
 
 def spiral_table(report):
@@ -100,6 +116,7 @@ def spiral_table(report):
         ("CSi", f"{report['csi_f'] * 1e15:.4g}", "fF at each end"),
         ("RSi", f"{report['rsi_ohm']:.4g}", "ohm at each end"),
         ("Q", f"{report['q']:.4g}", "one end grounded"),
+        self_resonance_row(report),
     ]
     return "\n".join(f"{name:<6} {value:>10}  {unit}".rstrip() for name, value, unit in rows)
 

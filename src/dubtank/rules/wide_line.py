@@ -1,0 +1,249 @@
+import argparse
+import math
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as kdb
+
+from dubtank.kit import KitError, drc_rule
+from dubtank.layout.layers import LAYERS
+
+SCALE = 2  # half-nm units, so that half of an odd width is still whole
+GDS_HEADER = b"\x00\x06\x00\x02"
+
+# rule in the kit's table, layers it covers
+RULES = (
+    ("M1.e", ("Metal1",)),
+    ("M1.f", ("Metal1",)),
+    ("Mn.e", ("Metal2", "Metal3", "Metal4", "Metal5")),
+    ("Mn.f", ("Metal2", "Metal3", "Metal4", "Metal5")),
+    ("TM2.bR", ("TopMetal2",)),
+)
+
+
+class WideLineError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Limit:
+    rule: str
+    space_um: float
+    width_um: float
+    run_um: float
+
+
+@dataclass(frozen=True)
+class Violation:
+    rule: str
+    layer: str
+    space_um: float
+    box_um: tuple  # x0, y0, x1, y1
+
+    def __str__(self):
+        x0, y0, x1, y1 = self.box_um
+        return (f"{self.rule} {self.layer} space {self.space_um:.3f} um "
+                f"at ({x0:g}, {y0:g}; {x1:g}, {y1:g})")
+
+
+def read_limit(rule):
+    values = []
+    for key in (rule, f"{rule}_w", f"{rule}_cr"):
+        try:
+            value = drc_rule(key)
+        except KitError as error:
+            raise WideLineError(str(error)) from error
+        except (ValueError, TypeError) as error:
+            raise WideLineError(f"rule {key} has no usable value in the kit's rule table ({error})") from error
+        if not math.isfinite(value) or value <= 0:
+            raise WideLineError(f"rule {key} reads {value} in the kit's rule table, not a positive size")
+        values.append(value)
+    return Limit(rule, *values)
+
+
+def rule_name(rule, layer):
+    """The manual's Mn rules take the metal's number, as the kit's deck reports them (M3.e)."""
+    if rule.startswith("Mn."):
+        return f"M{layer.removeprefix('Metal')}{rule[2:]}"
+    return rule
+
+
+def load(path):
+    path = Path(path)
+    try:
+        with path.open("rb") as stream:
+            header = stream.read(len(GDS_HEADER))
+    except OSError as error:
+        raise WideLineError(f"{path}: cannot be opened ({error.strerror or error})") from error
+    if header != GDS_HEADER:
+        raise WideLineError(f"{path}: not a GDS stream (no HEADER record at the start)")
+
+    layout = kdb.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        reason = " ".join(str(error).split()).removesuffix(" in Layout.read")
+        raise WideLineError(f"{path}: cannot be read as GDS ({reason})") from error
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise WideLineError(f"{path}: expected exactly one top cell, found {len(tops)}")
+    if abs(layout.dbu - 0.001) > 1e-12:
+        raise WideLineError(f"{path}: database unit {layout.dbu:g} um, expected 0.001 um")
+    return layout, tops[0]
+
+
+def _metal(layout, cell, layer):
+    index = layout.find_layer(*LAYERS[layer])
+    if index is None:
+        return kdb.Region()
+    region = kdb.Region(cell.begin_shapes_rec(index))
+    region.transform(kdb.ICplxTrans(SCALE))
+    return region.merged()
+
+
+def _point_to_segment(point, edge):
+    px, py = point.x, point.y
+    ax, ay, bx, by = edge.p1.x, edge.p1.y, edge.p2.x, edge.p2.y
+    dx, dy = bx - ax, by - ay
+    length2 = dx * dx + dy * dy
+    t = 0.0 if length2 == 0 else max(0.0, min(1.0, ((px - ax) * dx + (py - ay) * dy) / length2))
+    return math.hypot(px - ax - t * dx, py - ay - t * dy)
+
+
+def _distance(pair):
+    """Least Euclidean distance between the two edges of a pair, which never cross."""
+    first, second = pair.first, pair.second
+    return min(_point_to_segment(first.p1, second), _point_to_segment(first.p2, second),
+               _point_to_segment(second.p1, first), _point_to_segment(second.p2, first))
+
+
+def _line(edge):
+    """The line an edge lies on, the same for both directions and every piece of it."""
+    dx, dy = edge.dx(), edge.dy()
+    step = math.gcd(dx, dy) or 1
+    dx, dy = dx // step, dy // step
+    if dx < 0 or (dx == 0 and dy < 0):
+        dx, dy = -dx, -dy
+    return dx, dy, dy * edge.p1.x - dx * edge.p1.y
+
+
+def _gaps(pairs):
+    """The least distance and the extent of every gap.
+
+    A gap between two wide lines is found once from each side. Both finds lie on the same two lines and overlap
+    along them, so pairs are grouped by their lines and then by overlap, and every group is one gap.
+    """
+    by_lines = {}
+    for pair in pairs.each():
+        by_lines.setdefault(frozenset((_line(pair.first), _line(pair.second))), []).append(pair)
+
+    found = []
+    for lines, group in by_lines.items():
+        dx, dy, _ = min(lines)
+        spans = []
+        for pair in group:
+            along = [dx * point.x + dy * point.y
+                     for point in (pair.first.p1, pair.first.p2, pair.second.p1, pair.second.p2)]
+            spans.append((min(along), max(along), pair))
+        spans.sort(key=lambda span: span[:2])
+        end = None
+        for start, stop, pair in spans:
+            if end is None or start >= end:
+                found.append([_distance(pair), pair.bbox()])
+                end = stop
+                continue
+            found[-1] = [min(found[-1][0], _distance(pair)), found[-1][1] + pair.bbox()]
+            end = max(end, stop)
+    return found
+
+
+def check_metal(metal, limit, layer):
+    """Spaces below the limit between any metal and the wide part of a line, over a run above the limit."""
+    unit = 1000 * SCALE
+    space = round(limit.space_um * unit)
+    half_width = round(limit.width_um * unit / 2)
+    run = round(limit.run_um * unit)
+
+    # Wide part
+    # Snapping of 45-degree corners could leave the opened shape a grid step outside the drawn metal, so it is
+    # clipped back to the metal.
+    wide = metal.sized(-half_width).sized(half_width) & metal
+    if wide.is_empty():
+        return []
+
+    # Separation from the wide part
+    # Shielding is off. The wide part's edges lie on the metal's own edges, and with shielding on they hide every
+    # pair in which both lines are wide. A gap between two wide lines is then found from both sides.
+    pairs = metal.separation_check(wide, space, whole_edges=False, metrics=kdb.Metrics.Euclidian,
+                                   min_projection=run + 1, shielded=False)
+    violations = []
+    for distance, box in _gaps(pairs):
+        violations.append(Violation(
+            rule=rule_name(limit.rule, layer),
+            layer=layer,
+            space_um=round(distance / unit, 4),
+            box_um=tuple(round(value / unit, 4) for value in (box.left, box.bottom, box.right, box.top)),
+        ))
+    return sorted(violations, key=lambda violation: violation.box_um)
+
+
+def check_cell(layout, cell):
+    """The violations in a cell and the layers of these rules that hold any metal."""
+    limits = {rule: read_limit(rule) for rule, _ in RULES}
+    violations = []
+    drawn = []
+    for rule, layers in RULES:
+        for layer in layers:
+            metal = _metal(layout, cell, layer)
+            if metal.is_empty():
+                continue
+            if layer not in drawn:
+                drawn.append(layer)
+            violations += check_metal(metal, limits[rule], layer)
+    return violations, drawn
+
+
+def _check_file(path):
+    layout, cell = load(path)
+    try:
+        violations, drawn = check_cell(layout, cell)
+    except WideLineError as error:
+        raise WideLineError(f"{path}: {error}") from error
+    return cell.name, violations, drawn
+
+
+def check(path):
+    """Every wide-line spacing violation (M1.e, M1.f, Mn.e, Mn.f, TM2.bR) in the one top cell of a GDS."""
+    return _check_file(path)[1]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m dubtank.rules.wide_line",
+                                     description="wide-line spacing check of GDS files, inside IND areas too")
+    parser.add_argument("gds", nargs="+", type=Path)
+    args = parser.parse_args(argv)
+
+    passed = failed = unchecked = 0
+    for path in args.gds:
+        try:
+            name, violations, drawn = _check_file(path)
+        except WideLineError as error:
+            unchecked += 1
+            print(f"FAIL {error}")
+            continue
+        if violations:
+            failed += 1
+            for violation in violations:
+                print(f"FAIL {name}: {violation}")
+            continue
+        passed += 1
+        layers = ", ".join(drawn) if drawn else "no metal of these rules drawn"
+        print(f"PASS {name}: {path} ({layers})")
+
+    print(f"wideline: {passed} passed, {failed} failed, {unchecked} not checked")
+    return 1 if failed or unchecked else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

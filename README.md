@@ -1,15 +1,15 @@
 # dubtank
 
 dubtank draws RF tank parts for the IHP SG13G2 PDK from a few targets and takes them through sign-off. The first part
-is a square spiral inductor on TopMetal2 with a TopMetal1 underpass. A trimmed npn13G2 LC VCO core for 2.40 to 2.50 GHz
-will be built from these parts.
+is a square or octagonal spiral inductor on TopMetal2 with a TopMetal1 underpass. A trimmed npn13G2 LC VCO core for
+2.40 to 2.50 GHz will be built from these parts.
 
 ## Commands
 
 | command | what it does |
 |---|---|
 | `make` | builds every layout and netlist from source into build/, with each spiral's own extracted netlist |
-| `make check` | runs pytest, the re-measure check and every signoff configuration |
+| `make check` | runs pytest, the re-measure check, our wide-line check on every gallery cell and every signoff configuration |
 
 `make views` refreshes the committed schematics in cells/ and the spiral model in models/ from a fresh build.
 `.ci/run` installs what CI needs, prints signoff/pending and runs `make check`.
@@ -19,8 +19,9 @@ script `dubtank` once the project is installed:
 
     dubtank spiral --shape square --n 3.25 --w 10 --s 5 --din 100 --f 2.45e9 --temp 27 --gds spiral.gds
 
-It prints d_out, the drawn length l and the Yue model (Ls, Rs at f, Cs, Cox, CSi, RSi and Q), or JSON with `--json`.
-Sizes are in um. doc/spiral_model.md describes the model.
+It prints d_out, the drawn length l, the Yue model (Ls, Rs at f, Cs, Cox, CSi, RSi and Q) and the self-resonance
+f_srf, or JSON with `--json`. `--shape octagon` draws the octagon. Sizes are in um. doc/geometry.md defines the
+shapes and doc/spiral_model.md describes the model.
 
 ## Tools
 
@@ -44,3 +45,10 @@ s but with d = 0 and one turn, whatever was drawn. No true schematic can match, 
 'tool:' row of signoff/pending. Two checks of our own stand beside it: the re-measure check reads shape, n, w, s and
 d_in back from the GDS and compares them with the generator's request, and the connectivity check traces LA to LB
 through the inner TopVia2 array. doc/geometry.md defines the sizes.
+
+## Wide-line check
+
+The kit's DRC deck runs TM2.bR (5 um beside TopMetal2 wider than 5 um over a run above 50 um) only as a recommended
+rule and outside the IND area, and its wide-line rules miss a gap between two wide lines. `make wideline` runs our own
+script, src/dubtank/rules/wide_line.py, on every gallery GDS. It checks M1.e, M1.f, Mn.e, Mn.f and TM2.bR with the
+kit's values, inside the IND area too, and fails on a GDS that it cannot read.

@@ -14,3 +14,5 @@ that may have only 2 cores, so `make check` must stay under about 100 CPU minute
 The runs were made on 2026-12-25 on the development machine. Most of the time is signoff's DRC and LVS of the three
 gallery spirals and the re-runs under the planted faults. The only bench so far, spiral_ac, is one AC point per corner
 and takes well under a second a run, so whether signoff runs benches in parallel is not measured yet.
+tests/test_q_invariant.py runs two ngspice decks of 60 spiral instances each and takes 5.7 to 6.3 s of CPU, ngspice
+included, when run alone under /usr/bin/time on the development machine.

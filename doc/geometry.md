@@ -1,11 +1,11 @@
 # Spiral geometry
 
-A spiral is described by its shape, the number of turns n, the trace width w, the space s between turns and the inner
+A spiral is described by its shape (square or octagon), the number of turns n, the trace width w, the space s between turns and the inner
 diameter d_in. n is a multiple of 0.25 and at least 1. Sizes are in um on the kit's 5 nm grid. The definitions below are
 the only ones in the project: the generator draws from them (src/dubtank/inductor/geometry.py), the re-measure check
 reads them back from the GDS, and the inductance formulas use the same n, w, s and d_in.
 
-![Square spiral with n = 2.25, w = 10 um, s = 5 um and d_in = 30 um](figures/geometry.svg)
+![Square spiral with n = 2.25, w = 10 um, s = 5 um and d_in = 30 um](figures/square.svg)
 
 ## Square spiral
 
@@ -27,6 +27,40 @@ The inner end E is the centre of a w by w pad that holds the TopVia2 array. The 
 the pad straight down across the turns to port LB. The last segment continues past the outer corner as the lead to port
 LA, so LA leaves the spiral on the side that n sets: bottom for whole turns, right for n + 0.25, top for n + 0.5 and left
 for n + 0.75.
+
+## Octagonal spiral
+
+![Octagonal spiral with n = 2.25, w = 10 um, s = 5 um and d_in = 30 um](figures/octagon.svg)
+
+The octagon is the square spiral with every corner but the outer one cut at 45 degrees. Its orthogonal sides lie on the
+square spiral's lines, so n, w, s, d_in, d_out, the IND area and both leads mean exactly what they mean for the square.
+It has 8n - 1 segments, numbered from E outwards: the even ones are the square's sides and the odd ones are the cuts.
+
+- A cut at a corner where sides of centreline length L1 and L2 meet takes (L1 + L2) / 2 / (2 + sqrt 2) off each side,
+  which turns a square of side L into a regular octagon. The cuts of the innermost turn are snapped to the grid, and
+  each cut further out lies one diagonal pitch further out, so every diagonal space is the same.
+- A diagonal edge lies on x + y or x - y equal to a multiple of 5 nm, so every vertex is on the grid and every diagonal
+  is exactly 45 degrees. Measured along an axis, a diagonal is w sqrt 2 wide to the nearest grid step and its space is
+  s sqrt 2 rounded up, so a diagonal is up to 1.8 nm narrower or wider than w and never closer than s.
+- At w = 30 um the diagonal is kept one grid step narrower (42.42 um along an axis, 29.996 um wide), because a 135 degree
+  bend between a 30 um side and a diagonal less than a grid step narrower leaves slivers that the kit's Slt.c check
+  reports.
+- E lies further along segment 0 than in the square, where the pad clears the turn below its lower left corner by s.
+  The underpass runs down from there and crosses only orthogonal sides, each in a w by w square.
+- The length l is the sum of the drawn centreline segments, from E to the outer corner. For whole turns from n = 2 it
+  is within 1.5% of the circular-inductor paper's length of an eight-sided spiral (Section 3), l = 8 n d_avg tan(pi/8)
+  with d_avg = (d_out + d_in) / 2, and within 4% at n = 1. The same expression with four sides gives the square's drawn
+  length exactly for whole and half turns.
+
+The cuts narrow the hole at its corners, so an octagon needs a larger d_in than the square of the same w and s. The
+generator measures the drawn trace's own spaces and refuses a hole with any space below s (the smallest is d_in =
+3.305 um for w = s = 2 um), and it refuses a hole where the via pad reaches the first cut (d_in below about 30.05 um at
+w = 30 um). Because the cuts are snapped, the second limit is not monotonic at a single grid step near 30.05 um.
+
+The re-measure check reads an octagon as one TopMetal2 polygon whose outline runs from the lead's cut at the IND edge
+to E and back. Each segment is a pair of antiparallel outline edges, so w is the distance between their lines, s the
+distance to the segment eight further out and d_in the distance between segments 0 and 4. A diagonal is compared with
+its drawn width and space.
 
 ## Recognition layers
 

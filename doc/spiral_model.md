@@ -73,14 +73,30 @@ extraction of the schematic. The instance carries the kit's sizes for LVS and th
 
 ## Gallery values
 
-At 2.45 GHz, 27 C and rtm2 = 1, from `python3 -m dubtank spiral ... --json`. Cox, CSi and RSi are per end, and Q is
-taken with LB grounded.
+At 2.45 GHz, 27 C and rtm2 = 1, from `python3 -m dubtank spiral ... --json` at the commit that added the octagons. Cox,
+CSi and RSi are per end, and Q is taken with LB grounded. The octagon is modelled exactly as the square, with its own
+drawn length l in Jenei's Ls and in the area of Cox and CSi.
 
-| cell | n | d_out (um) | l (um) | Ls (nH) | Rs (ohm) | Cs (fF) | Cox (fF) | CSi (fF) | RSi (kohm) | Q |
-|---|---|---|---|---|---|---|---|---|---|---|
-| spiral_sq_min | 1 | 10 | 24 | 0.004313 | 0.6574 | 0 | 0.0763 | 0.0253 | 2083 | 0.101 |
-| spiral_sq_typ | 3.25 | 210 | 1970 | 2.396 | 4.601 | 3.89 | 31.3 | 10.4 | 5.076 | 7.72 |
-| spiral_sq_max | 4 | 380 | 3640 | 3.727 | 2.881 | 35 | 174 | 57.5 | 0.9158 | 11.1 |
+| cell | n | d_out (um) | l (um) | Ls (nH) | Rs (ohm) | Cs (fF) | Cox (fF) | CSi (fF) | RSi (kohm) | Q | f_srf (GHz) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| spiral_sq_min | 1 | 10 | 24 | 0.004313 | 0.6574 | 0 | 0.0763 | 0.0253 | 2083 | 0.101 | above 200 |
+| spiral_sq_typ | 3.25 | 210 | 1970 | 2.396 | 4.601 | 3.89 | 31.3 | 10.4 | 5.076 | 7.72 | 29.4 |
+| spiral_sq_max | 4 | 380 | 3640 | 3.727 | 2.881 | 35 | 174 | 57.5 | 0.9158 | 11.1 | 9.12 |
+| spiral_oct_min | 1 | 11.305 | 23.9 | 0.004277 | 0.6563 | 0 | 0.076 | 0.0252 | 2092 | 0.1 | above 200 |
+| spiral_oct_typ | 3.25 | 210 | 1626 | 1.795 | 3.834 | 3.89 | 25.8 | 8.56 | 6.151 | 7.05 | 36 |
+| spiral_oct_max | 4 | 380 | 3020 | 2.723 | 2.421 | 35 | 144 | 47.7 | 1.104 | 12.2 | 11.2 |
+
+## Self-resonance
+
+The self-resonance is the lowest frequency where the closed-form Q with LB grounded falls to zero, as the
+circular-inductor paper defines it in Section 4. Rs is retaken at every frequency of the search, so it follows the skin
+depth. src/dubtank/inductor/resonance.py brackets the zero with a geometric scan from 100 MHz to 200 GHz and refines it
+with Brent's method to a relative 1e-9. `dubtank spiral` prints it as f_srf at the run's temperature and rtm2, and gives
+null in the JSON for a spiral that does not resonate below 200 GHz, such as spiral_sq_min.
+
+Near the self-resonance 1/(omega CSi) is well below RSi, so each shunt branch acts as Cox in series with CSi. With that
+series value, Cs and the outer lead's Clead in Ctot, the lossless 1/(2 pi sqrt(Ls Ctot)) lies 0.02% to 0.6% above the
+frequency found for the grid of doc/q_invariant.md and for spiral_sq_typ and spiral_sq_max.
 
 ## Checks
 
@@ -95,6 +111,10 @@ taken with LB grounded.
   five corners. The same run printed 0.0000% at each corner, with Q from 5.51 (slow) to 11.93 (fast).
 - The gallery's fault spiral_model_tc_sign makes the model's resistivity fall with temperature. In the same run it
   moved Q by 37.4% at the slow corner, and spiral_q_model failed at four of the five corners.
+- benches/q_invariant.py runs the extracted netlists of six geometries of each shape in ngspice at 27 and 85 C and
+  compares Q below the self-resonance and the self-resonance itself with the closed form. tests/test_q_invariant.py
+  runs the same grid and holds every miss to a row in signoff/pending. doc/q_invariant.md holds its figures, where
+  the two agree to the rounding of the netlist's values, within 1e-6 relative.
 - tests/test_jenei.py and tests/test_yue.py compare Ls, Rs, Cs, Cox, CSi and RSi with hand calculations at one
   geometry, and the paper's Q formula with the Q of the model's impedance. tests/test_subckt.py runs the model text
   that the generator writes in ngspice at three temperatures and rtm2 values against the closed form, for the typical
