@@ -7,7 +7,7 @@ from dubtank.inductor.yue import load_substrate, spiral_model
 from dubtank.sim import SimError, read_figures
 from dubtank.stack import load_stack
 
-CELL = "spiral_sq_typ"
+CELL = "spiral_sq_typ"  # the default; spiral_oct_ac names its own cell
 F_BENCH = 2.45e9  # Hz, as in spiral_ac.sp
 
 
@@ -26,7 +26,11 @@ def compare(simulated, model):
     }
 
 
-def main():
+def main(argv=()):
+    if len(argv) > 1:
+        print(f"spiral_ac: expected at most one cell, got {' '.join(argv)}", file=sys.stderr)
+        return 1
+    cell = argv[0] if argv else CELL
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         temp_c = float(os.environ["SIGNOFF_TEMP"])
@@ -37,7 +41,7 @@ def main():
 
     try:
         simulated = read_figures((folder / "run.log").read_text(), ("l_nh", "q"), folder / "run.log")
-        spiral = read_drawn(Path("build/extracted") / f"{CELL}.json")
+        spiral = read_drawn(Path("build/extracted") / f"{cell}.json")
         stack = load_stack()
         model = spiral_model(spiral, stack, load_substrate(stack), f=F_BENCH, temp_c=temp_c, rtm2=rtm2)
         figures = compare(simulated, model)
@@ -52,4 +56,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -144,6 +144,30 @@ def test_garbled_geometry_fails(bench, corner, tmp_path, capsys, text):
     assert capsys.readouterr().out == ""
 
 
+def test_named_octagon_is_read(bench, corner, tmp_path, capsys):
+    octagon = dict(DRAWN, shape="octagon")
+    (tmp_path / "build" / "extracted" / "spiral_oct_typ.json").write_text(json.dumps(octagon))
+    assert bench.main(["spiral_oct_typ"]) == 0
+
+    # run.log holds the square's closed form, so the octagon reads as a difference
+    figures = read_figures(capsys.readouterr().out, ("q_err_pct", "ls_nh"), "stdout")
+    spiral = Spiral("octagon", n=3.25, w=10, s=5, d_in=100)
+    stack = load_stack()
+    model = spiral_model(spiral, stack, load_substrate(stack), f=bench.F_BENCH, temp_c=TEMP_C, rtm2=RTM2)
+    assert figures["ls_nh"] == pytest.approx(model.ls * 1e9, rel=1e-5)
+    assert figures["q_err_pct"] > 1
+
+
+def test_unknown_cell_fails(bench, corner, capsys):
+    assert bench.main(["spiral_nothing"]) != 0
+    assert "spiral_nothing.json" in capsys.readouterr().err
+
+
+def test_two_cells_fail(bench, corner, capsys):
+    assert bench.main(["spiral_sq_typ", "spiral_oct_typ"]) != 0
+    assert "at most one cell" in capsys.readouterr().err
+
+
 def test_run_log_without_q_fails(bench, corner, capsys):
     log = corner / "run.log"
     log.write_text("".join(line for line in log.read_text().splitlines(keepends=True) if not line.startswith("q ")))

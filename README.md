@@ -35,8 +35,9 @@ ends SIGNOFF OPEN has failed items that are all listed in signoff/pending, the o
 
 Magic cannot extract an inductor, so each gallery spiral has its own extracted netlist, built by `make` from its GDS
 as re-measured. It holds the inductor2 subcircuit of models/inductor2.spice (Ls, Rs and Cs) and the shunt branches to
-VSS, and signoff pex judges it. The bench benches/spiral_ac.sp compares an ngspice AC run of it with the closed-form
-model at every corner.
+VSS, and signoff pex judges it. The benches benches/spiral_ac.sp and benches/spiral_oct_ac.sp compare an ngspice AC
+run of the typical square and octagon with the closed-form model at every corner. tests/test_q_invariant.py compares Q
+and the self-resonance of both shapes with ngspice over a grid at 27 and 85 C (doc/q_invariant.md).
 
 ## Spiral LVS
 

@@ -10,8 +10,10 @@ that may have only 2 cores, so `make check` must stay under about 100 CPU minute
 | `.ci/run` on a clean clone of commit 08b1ba2, empty HOME, with two more gallery faults | 8 | 21.5 s | 53.5 s + 6.4 s |
 | `.ci/run` on a clean clone of commit 02317d8, empty HOME, with the spiral model, pex and the spiral_ac bench | 8 | 23.9 s | 66.1 s + 8.9 s |
 | `taskset -c 0,1 make check` in the same clone, after `rm -rf build` | 2 | 36.1 s | 55.8 s + 7.7 s |
+| `.ci/run` on a clean clone of commit 634c9fd, empty HOME, with three octagons, the wide-line check and the Q invariant | 8 | 28.9 s | 83.5 s + 12.0 s |
+| `taskset -c 0,1 make check` in the same clone, after `rm -rf build` | 2 | 51.9 s | 76.4 s + 10.6 s |
 
-The runs were made on 2026-12-25 on the development machine. Most of the time is signoff's DRC and LVS of the three
+The runs were made on 2026-12-25 on the development machine. Most of the time is signoff's DRC and LVS of the six
 gallery spirals and the re-runs under the planted faults. The only bench so far, spiral_ac, is one AC point per corner
 and takes well under a second a run, so whether signoff runs benches in parallel is not measured yet.
 tests/test_q_invariant.py runs two ngspice decks of 60 spiral instances each and takes 5.7 to 6.3 s of CPU, ngspice

@@ -73,7 +73,7 @@ extraction of the schematic. The instance carries the kit's sizes for LVS and th
 
 ## Gallery values
 
-At 2.45 GHz, 27 C and rtm2 = 1, from `python3 -m dubtank spiral ... --json` at the commit that added the octagons. Cox,
+At 2.45 GHz, 27 C and rtm2 = 1, from `python3 -m dubtank spiral ... --json` at commit 634c9fd. Cox,
 CSi and RSi are per end, and Q is taken with LB grounded. The octagon is modelled exactly as the square, with its own
 drawn length l in Jenei's Ls and in the area of Cox and CSi.
 
@@ -102,13 +102,17 @@ frequency found for the grid of doc/q_invariant.md and for spiral_sq_typ and spi
 
 - signoff pex judges the extracted netlists against the schematics and against Magic's capacitance of the whole cell.
   In the gallery's signoff run of commit 02317d8 (the `make check` on 2 cores in doc/ci_time.md) our netlists held
-  0.4725, 87.35 and 492.4 fF against Magic's 0.8426, 67.85 and 378.6 fF for the min, typ and max spirals. signoff counts Cox and CSi as one sum although they sit in series. The
-  smallest spiral held only 0.20 fF, under the required half, until the leads' capacitance was added, because its
-  2 um lines are mostly fringe, which the model leaves out.
+  0.4725, 87.35 and 492.4 fF against Magic's 0.8426, 67.85 and 378.6 fF for the min, typ and max spirals. signoff
+  counts Cox and CSi as one sum although they sit in series. The smallest spiral held only 0.20 fF, under the
+  required half, until the leads' capacitance was added, because its 2 um lines are mostly fringe, which the model
+  leaves out. In the signoff pex run of commit 634c9fd the octagons held 0.4717, 72.77 and 413.6 fF against Magic's
+  0.8422, 56.72 and 318.5 fF.
 - The bench benches/spiral_ac.sp drives spiral_sq_typ at LA with LB on the supply and prints L and Q from an ngspice
   AC run at 2.45 GHz. Its post script computes the same one-port from the closed-form model at the corner's
   temperature and rtm2, and the gallery's rows spiral_l_model and spiral_q_model hold the difference under 0.1% at all
   five corners. The same run printed 0.0000% at each corner, with Q from 5.51 (slow) to 11.93 (fast).
+  benches/spiral_oct_ac.sp does the same for spiral_oct_typ, held by spiral_oct_l_model and spiral_oct_q_model. Its
+  first signoff run printed 0.0000% at each corner, with Q from 5.01 (slow) to 10.97 (fast).
 - The gallery's fault spiral_model_tc_sign makes the model's resistivity fall with temperature. In the same run it
   moved Q by 37.4% at the slow corner, and spiral_q_model failed at four of the five corners.
 - benches/q_invariant.py runs the extracted netlists of six geometries of each shape in ngspice at 27 and 85 C and
