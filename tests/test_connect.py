@@ -117,5 +117,5 @@ def test_command_counts_refusal_as_failure(tmp_path, capsys):
     assert main([str(good), str(garbled)]) == 1
     lines = capsys.readouterr().out.splitlines()
     assert lines[0] == f"PASS {good}"
-    assert lines[1].startswith(f"FAIL {garbled}: cannot be read")
+    assert lines[1].startswith(f"FAIL {garbled}: not a GDS stream")
     assert lines[-1] == "connect: 1 passed, 1 failed"

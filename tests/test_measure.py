@@ -82,7 +82,7 @@ def test_missing_via_fails(tmp_path):
 
 
 def test_missing_file_fails(tmp_path):
-    with pytest.raises(MeasureError, match="cannot be read"):
+    with pytest.raises(MeasureError, match="absent.gds: cannot be opened"):
         measure(tmp_path / "absent.gds")
 
 
@@ -130,3 +130,11 @@ def test_drawn_spiral_of_one_turn_takes_s_from_the_step(tmp_path):
 def test_drawn_spiral_needs_three_segments():
     with pytest.raises(MeasureError, match="too few"):
         Measured(shape="square", segments=2, widths_um=[10, 10], lengths_um=[20]).spiral()
+
+
+def test_half_nanometre_unit_fails(tmp_path):
+    lib = gdstk.Library(unit=1e-6, precision=5e-10)
+    lib.add(spiral_cell(Spiral("square", n=2, w=10, s=5, d_in=60), "fine"))
+    lib.write_gds(str(tmp_path / "fine.gds"))
+    with pytest.raises(MeasureError, match="database unit 0.0005 um, expected 0.001 um"):
+        measure(tmp_path / "fine.gds")

@@ -1,25 +1,21 @@
-import importlib.util
 import math
 from dataclasses import replace
 from pathlib import Path
 
 import pytest
+from conftest import load_bench
 
 from dubtank.inductor import geometry, subckt
 from dubtank.inductor.geometry import Spiral
 from dubtank.inductor.yue import spiral_model
 from dubtank.sim import SimError
 
-BENCH = Path(__file__).resolve().parents[1] / "benches" / "q_invariant.py"
 TYPICAL = Spiral("square", n=3.25, w=10, s=5, d_in=100)
 
 
 @pytest.fixture(scope="module")
 def bench():
-    spec = importlib.util.spec_from_file_location("q_invariant", BENCH)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_bench("q_invariant")
 
 
 @pytest.fixture(scope="module")

@@ -1,16 +1,14 @@
-import importlib.util
 import json
-from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
+from conftest import load_bench
 
 from dubtank.inductor.geometry import Spiral
 from dubtank.inductor.yue import load_substrate, spiral_model
 from dubtank.sim import SimError, read_figures
 from dubtank.stack import load_stack
 
-BENCH = Path(__file__).resolve().parents[1] / "benches" / "spiral_ac.py"
 DRAWN = {"shape": "square", "n": 3.25, "w_um": 10, "s_um": 5, "d_in_um": 100}
 TEMP_C = 85.0
 RTM2 = 1.1
@@ -18,10 +16,7 @@ RTM2 = 1.1
 
 @pytest.fixture(scope="module")
 def bench():
-    spec = importlib.util.spec_from_file_location("spiral_ac_post", BENCH)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_bench("spiral_ac")
 
 
 def closed_form(bench, temp_c=TEMP_C, rtm2=RTM2):

@@ -4,6 +4,7 @@ from dataclasses import dataclass
 
 import klayout.db as kdb
 
+from dubtank.layout import gds
 from dubtank.layout.layers import LAYERS
 
 # BACK-END STACK, BOTTOM UP
@@ -29,15 +30,7 @@ class Label:
 
 
 def _load(path):
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except (RuntimeError, OSError) as error:
-        raise ConnectError(f"{path}: cannot be read as GDS ({error})") from error
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise ConnectError(f"{path}: expected one top cell, found {len(tops)}")
-    return layout, tops[0]
+    return gds.load(path, ConnectError)
 
 
 def _region(layout, cell, layer):

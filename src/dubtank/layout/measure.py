@@ -6,6 +6,7 @@ import klayout.db as kdb
 
 from dubtank.inductor import geometry
 from dubtank.inductor.geometry import GRID_NM, Spiral
+from dubtank.layout import gds
 from dubtank.layout.layers import LAYERS
 
 SCALE = 2  # half-nm units, so that a centreline of an odd width lies on integers
@@ -75,17 +76,7 @@ def _region(layout, cell, name):
 
 
 def load(path):
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise MeasureError(f"{path}: cannot be read as GDS ({error})") from error
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise MeasureError(f"{path}: expected one top cell, found {len(tops)}")
-    if abs(layout.dbu - 0.001) > 1e-12:
-        raise MeasureError(f"{path}: database unit {layout.dbu} um, expected 0.001 um")
-    return layout, tops[0]
+    return gds.load(path, MeasureError)
 
 
 def _reach(metal, start, direction, limit):

@@ -7,10 +7,10 @@ from pathlib import Path
 import klayout.db as kdb
 
 from dubtank.kit import KitError, drc_rule
+from dubtank.layout import gds
 from dubtank.layout.layers import LAYERS
 
 SCALE = 2  # half-nm units, so that half of an odd width is still whole
-GDS_HEADER = b"\x00\x06\x00\x02"
 
 # rule in the kit's table, layers it covers
 RULES = (
@@ -70,27 +70,7 @@ def rule_name(rule, layer):
 
 
 def load(path):
-    path = Path(path)
-    try:
-        with path.open("rb") as stream:
-            header = stream.read(len(GDS_HEADER))
-    except OSError as error:
-        raise WideLineError(f"{path}: cannot be opened ({error.strerror or error})") from error
-    if header != GDS_HEADER:
-        raise WideLineError(f"{path}: not a GDS stream (no HEADER record at the start)")
-
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        reason = " ".join(str(error).split()).removesuffix(" in Layout.read")
-        raise WideLineError(f"{path}: cannot be read as GDS ({reason})") from error
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise WideLineError(f"{path}: expected exactly one top cell, found {len(tops)}")
-    if abs(layout.dbu - 0.001) > 1e-12:
-        raise WideLineError(f"{path}: database unit {layout.dbu:g} um, expected 0.001 um")
-    return layout, tops[0]
+    return gds.load(path, WideLineError)
 
 
 def _metal(layout, cell, layer):
