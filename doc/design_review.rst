@@ -338,7 +338,8 @@ Every cell passed DRC and our wide-line check.
      - medium
      - Diagonals are rounded to the nearest grid step and kept one step below the widest diagonal that Slt.c allows
        (42.42 um along an axis at w = 30 um). The generator refuses a diagonal outside TM2.a or Slt.c.
-     - signoff drc of spiral_oct_max, ``tests/test_octagon.py`` (diagonal widths by hand, widths of eight octagons).
+     - signoff drc of spiral_oct_max, ``tests/test_octagon.py`` (diagonal widths against values written out in the
+       test, widths of eight octagons).
    * - W2
      - The cuts narrow the hole at its corners. spiral_oct_min drawn with d_in = 2 um, as the square's smallest, had
        two spaces of 1.83 um inside the hole and failed TM2.b.
@@ -375,5 +376,5 @@ Every cell passed DRC and our wide-line check.
      - medium
      - The self-resonance is found where the full closed-form Q, with Cp and Rs taken at each frequency, crosses zero.
        The optimiser's self-resonance bound must use the same function.
-     - ``tests/test_resonance.py`` (lossless estimate by hand), ``tests/test_q_invariant.py``. The optimiser is
-       ``unbuilt:optimiser``.
+     - ``tests/test_resonance.py`` (the lossless estimate written out in the test), ``tests/test_q_invariant.py``.
+       The optimiser is ``unbuilt:optimiser``.
