@@ -312,8 +312,8 @@ def _measure_octagon(path, ind, metal, vias):
     half = len(edges) // 2
     cut = cuts[0]
     count = half - 1
-    if count > 8 * 100:
-        raise MeasureError(f"{path}: more than {8 * 100} segments")
+    if count > MAX_SEGMENTS:
+        raise MeasureError(f"{path}: more than {MAX_SEGMENTS} segments")
     if count < 3:
         raise MeasureError(f"{path}: {count} segments, too few for a spiral")
 
