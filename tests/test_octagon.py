@@ -192,7 +192,9 @@ def test_octagon_grid_step_is_seen(tmp_path, field, value, words):
     request = Spiral("octagon", n=2.25, w=10, s=5, d_in=60)
     drawn = replace(request, **{field: value})
     problems = compare(request, measure(write_spiral_gds(drawn, tmp_path / "step.gds")))
-    assert problems and all(words in problem for problem in problems)
+    assert any(words in problem for problem in problems)
+    # The step also moves the cuts, which the centreline lengths show
+    assert all(words in problem or "on its centreline" in problem for problem in problems)
 
 
 def test_diagonals_one_step_wide_fail(tmp_path, monkeypatch):
@@ -203,7 +205,7 @@ def test_diagonals_one_step_wide_fail(tmp_path, monkeypatch):
         path = write_spiral_gds(spiral, tmp_path / "wide_diagonals.gds")
     problems = compare(spiral, measure(path))
     assert "segment 1 is 10.002 um wide, requested w = 10 um (9.9985 um on a diagonal)" in problems
-    assert all(int(problem.split()[1]) % 2 for problem in problems)
+    assert all(int(problem.split()[1]) % 2 for problem in problems if "wide" in problem)
 
 
 def test_notched_diagonal_fails(tmp_path):
@@ -215,6 +217,28 @@ def test_notched_diagonal_fails(tmp_path):
     cell.add(gdstk.Polygon([(x0, y0), (x1, y1), (x1 + 5, y1), (x0 + 5, y0)], layer=layer, datatype=datatype))
     with pytest.raises(MeasureError, match="cannot pair up"):
         measure(write(cell, tmp_path / "notched.gds"))
+
+
+@pytest.mark.parametrize("shift", [-5, 5])
+def test_cuts_one_step_off_fail(tmp_path, monkeypatch, shift):
+    # Every cut one grid step in or out keeps w, s and d_in, so only the centreline shows it
+    spiral = Spiral("octagon", n=3.25, w=10, s=5, d_in=100)
+    cuts = geometry.corner_cuts_nm(spiral)
+    with monkeypatch.context() as patch:
+        patch.setattr(geometry, "corner_cuts_nm", lambda _: [cut + shift for cut in cuts])
+        path = write_spiral_gds(spiral, tmp_path / "cuts.gds")
+    problems = compare(spiral, measure(path))
+    assert problems and all("on its centreline" in problem for problem in problems)
+
+
+@pytest.mark.parametrize("shape, d_in", [("square", 60), ("octagon", 60)])
+def test_mirrored_spiral_fails(tmp_path, shape, d_in):
+    spiral = Spiral(shape, n=2.25, w=10, s=5, d_in=d_in)
+    mirror = gdstk.Cell("mirror")
+    mirror.add(gdstk.Reference(spiral_cell(spiral, "spiral"), x_reflection=True))
+    mirror.flatten()
+    problems = compare(spiral, measure(write(mirror, tmp_path / "mirror.gds")))
+    assert problems == ["the spiral turns right, but the generator winds every spiral to the left"]
 
 
 def test_stray_metal_beside_an_octagon_is_unexplained(tmp_path):

@@ -400,6 +400,16 @@ def compare(request, measured, tolerance_um=GRID_NM / 2000):
                             + (f" ({expected:.4f} um on a diagonal)" if expected != request.s else ""))
     if abs(measured.d_in_um - request.d_in) > tolerance_um:
         problems.append(f"d_in = {measured.d_in_um:g} um, requested {request.d_in:g} um")
+    if not measured.turns_left:
+        problems.append("the spiral turns right, but the generator winds every spiral to the left")
+
+    # An octagon's cuts and inner end are set by no size, so the centreline is compared segment by segment
+    if request.shape == "octagon" and measured.shape == "octagon" and measured.segments == request.segment_count:
+        expected = [length / 1000 for length in geometry.segment_lengths_nm(request)]
+        for k, length in enumerate(measured.lengths_um):
+            if abs(length - expected[k]) > tolerance_um:
+                problems.append(f"segment {k} is {length:g} um long on its centreline, drawn from the request "
+                                f"{expected[k]:.4f} um")
     for x0, y0, x1, y1 in measured.unexplained_um:
         problems.append(f"TopMetal2 from ({x0:g}, {y0:g}) to ({x1:g}, {y1:g}) um is off the spiral's path")
     return problems
