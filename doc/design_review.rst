@@ -345,9 +345,9 @@ Every cell passed DRC and our wide-line check.
        two spaces of 1.83 um inside the hole and failed TM2.b.
      - medium
      - The generator measures the drawn trace's own spaces and refuses any below s, so the smallest octagon is
-       drawn with d_in = 3.305 um. It also refuses a hole where the via pad reaches the first cut. That limit
-       steps once at a single grid step (30.045 um is drawn and 30.05 um refused at w = 30 um, 30.055 um drawn again)
-       because the cuts are snapped.
+       drawn with d_in = 3.305 um. It also refuses a hole where the via pad reaches the first cut. Because the
+       cuts are snapped, that limit steps back and forth at its edge for many w (30.045 um is drawn, 30.05 um
+       refused and 30.055 um drawn at w = 30 um), which the search over d_in must step past.
      - ``tests/test_octagon.py`` (limits at one grid step), signoff drc of the gallery, the 126-cell probe.
    * - W3
      - spiral_oct_min's IND area is an odd number of grid steps high, and the VSS pin at the tie's middle fell half a

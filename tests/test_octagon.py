@@ -128,8 +128,8 @@ def test_square_length_is_section3_for_whole_and_half_turns(n):
     assert geometry.length_um(spiral) == pytest.approx(expected, rel=1e-9)
 
 
-@pytest.mark.parametrize("n, tolerance", [(1, 0.04), (1.5, 0.025), (2, 0.015), (2.5, 0.015), (3, 0.015), (4, 0.015)])
-@pytest.mark.parametrize("w, s, d_in", [(2, 2, 10), (10, 5, 100), (30, 5, 75)])
+@pytest.mark.parametrize("n, tolerance", [(1, 0.037), (1.5, 0.025), (2, 0.018), (2.5, 0.018), (3, 0.012), (4, 0.012)])
+@pytest.mark.parametrize("w, s, d_in", [(2, 2, 10), (10, 5, 100), (30, 5, 75), (2, 2, 340)])
 def test_octagon_length_follows_section3(n, tolerance, w, s, d_in):
     spiral = Spiral("octagon", n=n, w=w, s=s, d_in=d_in)
     expected = section3_length_um(n, d_in, geometry.d_out_um(spiral), 8)

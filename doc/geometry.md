@@ -47,20 +47,26 @@ It has 8n - 1 segments, numbered from E outwards: the even ones are the square's
   reports.
 - E lies further along segment 0 than in the square, where the pad clears the turn below its lower left corner by s.
   The underpass runs down from there and crosses only orthogonal sides, each in a w by w square.
-- The length l is the sum of the drawn centreline segments, from E to the outer corner. For whole turns from n = 2 it
-  is within 1.5% of the circular-inductor paper's length of an eight-sided spiral (Section 3), l = 8 n d_avg tan(pi/8)
-  with d_avg = (d_out + d_in) / 2, and within 4% at n = 1. The same expression with four sides gives the square's drawn
+- The length l is the sum of the drawn centreline segments, from E to the outer corner. It follows the circular-inductor
+  paper's length of an eight-sided spiral (Section 3), l = 8 n d_avg tan(pi/8) with d_avg = (d_out + d_in) / 2. A scan
+  of whole turns from n = 1 to 6 over the generator's range (w from 2 to 30 um, d_in in 5 um steps to 380 um) found
+  the two within 3.7% at n = 1, 1.8% at n = 2 and 1.2% from n = 3. The largest differences are for 2 um lines around
+  a large hole. The same expression with four sides gives the square's drawn
   length exactly for whole and half turns.
 
 The cuts narrow the hole at its corners, so an octagon needs a larger d_in than the square of the same w and s. The
 generator measures the drawn trace's own spaces and refuses a hole with any space below s (the smallest is d_in =
 3.305 um for w = s = 2 um), and it refuses a hole where the via pad reaches the first cut (d_in below about 30.05 um at
-w = 30 um). Because the cuts are snapped, the second limit is not monotonic at a single grid step near 30.05 um.
+w = 30 um). Because the cuts are snapped, the second limit steps back and forth at its edge for many w (at w = 5 um,
+s = 2 um, d_in = 4.585 um is drawn, 4.59 um refused and 4.595 um drawn). A search over d_in must step past such a
+point.
 
 The re-measure check reads an octagon as one TopMetal2 polygon whose outline runs from the lead's cut at the IND edge
 to E and back. Each segment is a pair of antiparallel outline edges, so w is the distance between their lines, s the
 distance to the segment eight further out and d_in the distance between segments 0 and 4. A diagonal is compared with
-its drawn width and space.
+its drawn width and space. No size fixes where the cuts and E lie, so the length of every centreline segment is
+compared with the request's as well. A spiral that winds to the right fails for both shapes, because the mutual
+inductance of two tank spirals is signed by the winding.
 
 ## Recognition layers
 
