@@ -378,3 +378,48 @@ Every cell passed DRC and our wide-line check.
        The optimiser's self-resonance bound must use the same function.
      - ``tests/test_resonance.py`` (the lossless estimate written out in the test), ``tests/test_q_invariant.py``.
        The optimiser is ``unbuilt:optimiser``.
+
+An independent review of the octagon, the Q invariant and the wide-line check, by a helper that had no part in them,
+ran its cases in a copy of commit 634c9fd. It found W7 to W10. Its probes drew 1494 random allowed octagons through
+the kit's DRC (all passed) and 3000 shapes merged onto each kind of spiral (none accepted by the re-measure check).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 7 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W7
+     - A spiral reflected in x passed the re-measure and connectivity checks for both shapes. The winding sets the
+       sign of the tank spirals' mutual inductance.
+     - medium
+     - The comparison fails a spiral that winds to the right, because the generator winds every spiral to the left.
+     - ``tests/test_octagon.py`` (a reflected square and octagon).
+   * - W8
+     - Every cut of spiral_oct_typ moved by 5 or 10 um kept w, s, d_in and n, so the re-measure check passed and the
+       extracted model kept the request's values, although Ls was 7.5% low at -10 um. No size fixes where the cuts
+       and the inner end lie.
+     - medium
+     - The comparison also holds the length of every centreline segment of an octagon to the request's within half
+       a grid step.
+     - ``tests/test_octagon.py`` (every cut one grid step in or out).
+   * - W9
+     - A 5 nm jog halfway along either facing edge split the run into two edges of 50 um, and our wide-line check
+       passed a 4 um gap over 100 um beside a 10 um TopMetal2 line, inside IND too. The kit's deck missed it as well.
+     - medium
+     - The check takes the facing parts of edges by projection, merges them into gap areas per direction and
+       measures the run over a whole area.
+     - ``tests/test_wide_line.py`` (jogs on the wide and on the narrow line, inside IND, on Metal1, and a jogged run
+       of exactly 50 um that passes).
+   * - W10
+     - The Q invariant takes Ls, Rs and the shunt values from the same model on both sides, so doubling Cox and
+       halving Ls inside the model passes it. It does catch errors in the Q formula, the netlist writer and the
+       model library (a dropped lead capacitance moved Q by 33%).
+     - low
+     - doc/q_invariant.md says what it covers. Ls is held by the Jenei against Greenhouse invariant, still to be
+       built.
+     - ``invariant:jenei_within_10pct_of_greenhouse``, ``tests/test_yue.py`` (element values against values written
+       out in the test).

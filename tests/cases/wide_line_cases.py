@@ -68,6 +68,21 @@ def turns(name, width=10, space=4, run=60):
     return inside_ind(cell)
 
 
+def jogged(name, layer, width, space, run, jog=0.005, on_wide=True):
+    """A wide line beside a narrow one whose facing edge steps away by jog halfway up, so no edge alone is run long.
+
+    The jog is on the wide line's edge, or on the narrow line's when on_wide is false.
+    """
+    cell = gdstk.Cell(name)
+    narrow = 2 * space
+    step = jog if on_wide else 0
+    cell.add(_rect(layer, 0, 0, width, run / 2), _rect(layer, 0, run / 2, width - step, run))
+    left = width + space
+    step = 0 if on_wide else jog
+    cell.add(_rect(layer, left, 0, left + narrow, run / 2), _rect(layer, left + step, run / 2, left + narrow, run))
+    return cell
+
+
 def inside_ind(cell, margin=10):
     (x0, y0), (x1, y1) = cell.bounding_box()
     cell.add(_rect("IND", x0 / 1000 - margin, y0 / 1000 - margin, x1 / 1000 + margin, y1 / 1000 + margin))
@@ -101,6 +116,10 @@ def cases():
     table["tm2_narrow_pair"] = Case(lines("tm2_narrow_pair", tm2, 2, 4.995, 2, 100))
     table["tm2_in_ind"] = Case(inside_ind(lines("tm2_in_ind", tm2, 10, 4.995, 10, 100)), fail)
     table["tm2_turns"] = Case(turns("tm2_turns"), (("TM2.bR", tm2, 4.0),))
+    table["tm2_jog_wide"] = Case(jogged("tm2_jog_wide", tm2, 10, 4, 100), (("TM2.bR", tm2, 4.0),))
+    table["tm2_jog_narrow"] = Case(jogged("tm2_jog_narrow", tm2, 10, 4, 100, on_wide=False), (("TM2.bR", tm2, 4.0),))
+    table["tm2_jog_in_ind"] = Case(inside_ind(jogged("tm2_jog_in_ind", tm2, 10, 4, 100)), (("TM2.bR", tm2, 4.0),))
+    table["tm2_jog_short"] = Case(jogged("tm2_jog_short", tm2, 10, 4, 50))
 
     # On the 5 nm grid a 45-degree space is a multiple of 5 nm / sqrt 2, so 7075 nm along x (5.0028 um) is the
     # nearest space at or above 5 um and 7070 nm (4.9992 um) the nearest below.
@@ -119,6 +138,7 @@ def cases():
     table["m1_wide_left"] = Case(lines("m1_wide_left", m1, 0.5, 0.215, 0.2, 2), fail)
     table["m1_wide_right"] = Case(lines("m1_wide_right", m1, 0.2, 0.215, 0.5, 2), fail)
     table["m1_narrow_pair"] = Case(lines("m1_narrow_pair", m1, 0.2, 0.215, 0.2, 2))
+    table["m1_jog"] = Case(jogged("m1_jog", m1, 0.5, 0.2, 2), (("M1.e", m1, 0.2),))
 
     # METAL2 TO METAL5, Mn.e
     for layer in METALN:

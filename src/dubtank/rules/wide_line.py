@@ -98,43 +98,37 @@ def _distance(pair):
                _point_to_segment(second.p1, first), _point_to_segment(second.p2, first))
 
 
-def _line(edge):
-    """The line an edge lies on, the same for both directions and every piece of it."""
+def _heading(edge):
+    """The direction of an edge as a reduced integer pair, the same for both senses."""
     dx, dy = edge.dx(), edge.dy()
     step = math.gcd(dx, dy) or 1
     dx, dy = dx // step, dy // step
     if dx < 0 or (dx == 0 and dy < 0):
         dx, dy = -dx, -dy
-    return dx, dy, dy * edge.p1.x - dx * edge.p1.y
+    return dx, dy
 
 
-def _gaps(pairs):
-    """The least distance and the extent of every gap.
+def _gaps(pairs, run):
+    """The least distance and the extent of every gap whose parallel run is above run.
 
-    A gap between two wide lines is found once from each side. Both finds lie on the same two lines and overlap
-    along them, so pairs are grouped by their lines and then by overlap, and every group is one gap.
+    A facing edge may be split by a jog, so no single pair need be run long. The pairs of one direction are therefore
+    merged into gap areas first, and the run is the extent of a whole gap along that direction. A gap between two
+    wide lines is found once from each side, and both finds merge into one area.
     """
-    by_lines = {}
+    by_heading = {}
     for pair in pairs.each():
-        by_lines.setdefault(frozenset((_line(pair.first), _line(pair.second))), []).append(pair)
+        by_heading.setdefault(_heading(pair.first), []).append(pair)
 
     found = []
-    for lines, group in by_lines.items():
-        dx, dy, _ = min(lines)
-        spans = []
-        for pair in group:
-            along = [dx * point.x + dy * point.y
+    for (dx, dy), group in by_heading.items():
+        length = math.hypot(dx, dy)
+        areas = kdb.Region([pair.polygon(0) for pair in group]).merged()
+        for area in areas.each():
+            members = [pair for pair in group if area.touches(pair.polygon(0))]
+            along = [(dx * point.x + dy * point.y) / length for pair in members
                      for point in (pair.first.p1, pair.first.p2, pair.second.p1, pair.second.p2)]
-            spans.append((min(along), max(along), pair))
-        spans.sort(key=lambda span: span[:2])
-        end = None
-        for start, stop, pair in spans:
-            if end is None or start >= end:
-                found.append([_distance(pair), pair.bbox()])
-                end = stop
-                continue
-            found[-1] = [min(found[-1][0], _distance(pair)), found[-1][1] + pair.bbox()]
-            end = max(end, stop)
+            if max(along) - min(along) > run:
+                found.append((min(_distance(pair) for pair in members), area.bbox()))
     return found
 
 
@@ -154,11 +148,11 @@ def check_metal(metal, limit, layer):
 
     # Separation from the wide part
     # Shielding is off. The wide part's edges lie on the metal's own edges, and with shielding on they hide every
-    # pair in which both lines are wide. A gap between two wide lines is then found from both sides.
-    pairs = metal.separation_check(wide, space, whole_edges=False, metrics=kdb.Metrics.Euclidian,
-                                   min_projection=run + 1, shielded=False)
+    # pair in which both lines are wide. The projection metric keeps only the parts of two edges that face each
+    # other, which is the parallel run.
+    pairs = metal.separation_check(wide, space, whole_edges=False, metrics=kdb.Metrics.Projection, shielded=False)
     violations = []
-    for distance, box in _gaps(pairs):
+    for distance, box in _gaps(pairs, run):
         violations.append(Violation(
             rule=rule_name(limit.rule, layer),
             layer=layer,
