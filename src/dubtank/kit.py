@@ -41,4 +41,7 @@ def drc_rule(name, pdk=KIT):
     rules = drc_rules(pdk)
     if key not in rules:
         raise KitError(f"rule {name} is not in the kit's rule table")
-    return float(rules[key])
+    value = rules[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise KitError(f"rule {name} reads {value!r} in the kit's rule table, not a number")
+    return float(value)

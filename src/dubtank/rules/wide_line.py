@@ -54,8 +54,6 @@ def read_limit(rule):
             value = drc_rule(key)
         except KitError as error:
             raise WideLineError(str(error)) from error
-        except (ValueError, TypeError) as error:
-            raise WideLineError(f"rule {key} has no usable value in the kit's rule table ({error})") from error
         if not math.isfinite(value) or value <= 0:
             raise WideLineError(f"rule {key} reads {value} in the kit's rule table, not a positive size")
         values.append(value)
