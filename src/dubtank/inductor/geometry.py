@@ -51,10 +51,6 @@ class Spiral:
         return self.sides if self.shape == "square" else 2 * self.sides - 1
 
     @property
-    def segments_per_turn(self):
-        return 4 if self.shape == "square" else 8
-
-    @property
     def pitch(self):
         return self.w + self.s
 
@@ -244,6 +240,12 @@ def octagon_chain_nm(spiral, offset):
 
 def octagon_centreline_nm(spiral):
     return octagon_chain_nm(spiral, 0)
+
+
+def octagon_outline_nm(spiral):
+    """The trace as one polygon on the grid: the inner edge outwards, then the outer edge back."""
+    points = octagon_chain_nm(spiral, -1) + octagon_chain_nm(spiral, 1)[::-1]
+    return [(round(x), round(y)) for x, y in points]
 
 
 def octagon_problems(spiral):

@@ -60,8 +60,7 @@ def check_octagon(spiral, width_rule, slit_width):
 
     # The cut corners bring the hole's sides closer than d_in, so the notch is measured on the drawn trace
     s_nm = round(spiral.s * 1000)
-    trace = kdb.Region(kdb.Polygon([kdb.Point(round(x), round(y)) for x, y in
-                                    geometry.octagon_chain_nm(spiral, -1) + geometry.octagon_chain_nm(spiral, 1)[::-1]]))
+    trace = kdb.Region(kdb.Polygon([kdb.Point(x, y) for x, y in geometry.octagon_outline_nm(spiral)]))
     pairs = list(trace.space_check(s_nm).each())
     if pairs:
         closest = min(pair.distance() for pair in pairs) / 1000
@@ -104,10 +103,7 @@ def turn_shapes(spiral):
     layer, datatype = LAYERS["TopMetal2"]
     if spiral.shape == "square":
         return [_rect(box, LAYERS["TopMetal2"]) for box in turn_boxes_nm(spiral)]
-    inner = geometry.octagon_chain_nm(spiral, -1)
-    outer = geometry.octagon_chain_nm(spiral, 1)
-    points = [(round(x), round(y)) for x, y in inner + outer[::-1]]
-    return [gdstk.Polygon(points, layer=layer, datatype=datatype)]
+    return [gdstk.Polygon(geometry.octagon_outline_nm(spiral), layer=layer, datatype=datatype)]
 
 
 def pad_x_nm(spiral):
