@@ -3,9 +3,9 @@ export PYTHONPATH := src
 
 PYTHON ?= python3
 
-.PHONY: all gallery extract views test remeasure wideline signoff check clean
+.PHONY: all gallery extract tank views test remeasure wideline signoff check study clean
 
-all: extract
+all: extract tank
 
 gallery:
 	$(PYTHON) -m dubtank.gallery build --out build
@@ -14,6 +14,10 @@ gallery:
 # Each spiral's own extracted netlist, from its GDS as re-measured
 extract: gallery
 	$(PYTHON) -m dubtank.gallery extract --out build
+
+# The tank spiral for specs/vco_core.toml, by the optimiser on the kit's stack
+tank:
+	$(PYTHON) -m dubtank.vco.tank --out build/tank
 
 # Refresh the committed schematics and the spiral model from a fresh build
 views: gallery
@@ -35,6 +39,11 @@ signoff: extract
 	signoff run signoff/vco_core.toml
 
 check: test remeasure wideline signoff
+
+# The generated notes of doc/; the optimiser study gates nothing
+study:
+	$(PYTHON) benches/optimiser_study.py --out doc/optimiser_study.md
+	$(PYTHON) benches/jenei_greenhouse.py --out doc/jenei_greenhouse.md
 
 clean:
 	rm -rf build

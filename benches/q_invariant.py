@@ -11,13 +11,13 @@ from dubtank.inductor.geometry import Spiral
 from dubtank.inductor.resonance import q_at, self_resonance
 from dubtank.inductor.yue import load_substrate, spiral_model
 from dubtank.layout.spiral import check_request
+from dubtank.pending import read_pending
 from dubtank.sim import SimError, read_figures, run_deck
 from dubtank.stack import load_stack
 
 ROOT = Path(__file__).resolve().parents[1]
 COMMAND = "python3 benches/q_invariant.py --out doc/q_invariant.md"
 RUN_FOLDER = Path("build/q_invariant")
-PENDING = ROOT / "signoff" / "pending"
 
 Q_CHECK = "invariant:q_within_5pct_of_ac"
 SRF_CHECK = "invariant:srf_where_q_crosses_zero"
@@ -36,10 +36,6 @@ TEMPERATURES = (27.0, 85.0)
 RTM2 = 1.0
 FRACTIONS = (0.1, 0.3, 0.5, 0.7)  # of each spiral's own closed-form self-resonance
 SWEEP = (0.8, 1.25, 91)  # start and stop as fractions of the self-resonance, points
-
-
-class PendingError(ValueError):
-    pass
 
 
 @dataclass(frozen=True)
@@ -250,25 +246,6 @@ def worst(items):
 def misses(resonances, points):
     """Key and figure of every point and resonance outside LIMIT."""
     return {item.key: item.figure() for item in list(points) + list(resonances) if not item.error <= LIMIT}
-
-
-def read_pending(path=PENDING):
-    """KEY and reason of every row; a row without a reason or a repeated key is an error."""
-    try:
-        text = Path(path).read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise PendingError(f"{path}: cannot read the pending list ({error})") from error
-    rows = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        if not line.strip() or line.lstrip().startswith("#"):
-            continue
-        fields = line.split(None, 1)
-        if len(fields) < 2 or line[0].isspace():
-            raise PendingError(f"{path}:{number}: a row needs a key at the start and a reason, reads {line!r}")
-        if fields[0] in rows:
-            raise PendingError(f"{path}:{number}: {fields[0]} is listed twice")
-        rows[fields[0]] = fields[1].strip()
-    return rows
 
 
 def judge(resonances, points, pending):

@@ -10,6 +10,7 @@ import pytest
 from dubtank import cli
 from dubtank.inductor import geometry
 from dubtank.inductor.geometry import Spiral
+from dubtank.inductor.optimize import Range, Sweep, Target, load_process, optimize
 from dubtank.inductor.resonance import self_resonance
 from dubtank.inductor.yue import load_substrate, spiral_model
 from dubtank.layout.measure import measure
@@ -218,3 +219,68 @@ def test_module_prints_json():
     report = json.loads(result.stdout)
     expected = expected_report(TYPICAL)
     assert {key: report[key] for key in expected} == expected
+
+
+# OPTIMIZE
+
+DESIGN_KEYS = {"n", "w_um", "s_um", "d_in_um", "d_out_um", "ls_h", "q"}
+
+
+def optimize_argv(**options):
+    values = {"l0": "2.5e-9", "f": "2.45e9", "dout-max": "250", "n": "1:6:0.25", "w": "2:30:1", "s": "2:10:1"}
+    values.update(options)
+    return ["optimize"] + [f"--{name}={value}" for name, value in values.items() if value is not None]
+
+
+@pytest.mark.parametrize("shape", geometry.SHAPES)
+def test_optimize_json_is_the_optimiser(capsys, shape):
+    code, out, err = run(capsys, optimize_argv(shape=shape) + ["--json"])
+    assert (code, err) == (0, "")
+
+    report = json.loads(out)
+    assert set(report) == {"best", "runners_up", "evaluations"}
+    expected = optimize(Target(2.5e-9, 2.45e9, 250), Sweep(Range(1, 6, 0.25), Range(2, 30, 1), Range(2, 10, 1)),
+                        load_process(), shape)
+    assert report["best"] == expected.best.as_dict()
+    assert report["runners_up"] == [design.as_dict() for design in expected.runners_up]
+    assert report["evaluations"] == expected.evaluations
+    for design in [report["best"]] + report["runners_up"]:
+        assert set(design) == DESIGN_KEYS
+
+
+def test_optimize_table(capsys):
+    code, out, err = run(capsys, optimize_argv(stack="paper_example", **{"l0": "8e-9", "f": "1.6e9",
+                                                                         "dout-max": "400", "n": "1:20:0.25",
+                                                                         "w": "15:15:1", "s": "5:5:1",
+                                                                         "srf-ratio": "1"}))
+    assert (code, err) == (0, "")
+    lines = out.splitlines()
+    assert lines[2].split()[0] == "best" and len(lines) == 8
+    assert re.fullmatch(r"\d+ evaluations of Ls over 77 grid points", lines[-1])
+
+
+BAD_SEARCHES = [
+    ("n_off_quarter", optimize_argv(n="1:6:0.3"), r"\bn = 1\.3\b"),
+    ("n_below_one", optimize_argv(n="0.5:6:0.25"), r"\bn = 0\.5\b"),
+    ("range_empty", optimize_argv(w="30:2:1"), r"\bw range 30:2 is empty"),
+    ("range_step_zero", optimize_argv(s="2:10:0"), r"\bs range has step 0"),
+    ("range_garbled", optimize_argv(s="2:10"), r"\bs reads '2:10', expected LO:HI:STEP"),
+    ("w_negative", optimize_argv(w="-2:30:1"), r"\bw range starts at -2"),
+    ("w_below_tm2a", optimize_argv(w="1:30:1"), r"\bw = 1 um is below TM2\.a"),
+    ("l0_negative", optimize_argv(l0="-1e-9"), r"\bL0 = -1e-09\b"),
+    ("dout_zero", optimize_argv(**{"dout-max": "0"}), r"\bd_out_max = 0\b"),
+    ("l0_unreachable", optimize_argv(l0="1e-7"), r"no design of the grid reaches L0 = 100 nH"),
+    ("stack_unknown", optimize_argv(stack="nokit"), r"stack 'nokit' is not known"),
+    ("l0_missing", optimize_argv(l0=None), r"--l0\b"),
+]
+
+
+@pytest.mark.parametrize("argv, names", [case[1:] for case in BAD_SEARCHES], ids=[case[0] for case in BAD_SEARCHES])
+def test_bad_search_fails(capsys, argv, names):
+    code, out, err = run(capsys, argv)
+
+    assert code == 2
+    assert out == ""
+    lines = err.splitlines()
+    assert len(lines) == 1, err
+    assert re.search(names, lines[0]), lines[0]

@@ -20,7 +20,7 @@ def test_two_turns_against_hand_calculation():
     spiral = Spiral("square", n=2, w=10, s=5, d_in=100)
     assert length_um(spiral) == 1060
     assert d_plus_um(2, 10, 5) == pytest.approx(15)
-    assert inductance(spiral, T_TM2) == pytest.approx(7.4368e-10 - 1.9928e-10 + 4.2012e-10, rel=1e-4)
+    assert inductance(spiral, T_TM2) == pytest.approx(7.4368e-10 - 1.9928e-10 + 4.2012e-10, rel=1e-4, abs=0)
 
 
 def test_one_turn_has_no_positive_mutual():

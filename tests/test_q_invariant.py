@@ -8,6 +8,7 @@ from conftest import load_bench
 from dubtank.inductor import geometry, subckt
 from dubtank.inductor.geometry import Spiral
 from dubtank.inductor.yue import spiral_model
+from dubtank.pending import PendingError, read_pending
 from dubtank.sim import SimError
 
 TYPICAL = Spiral("square", n=3.25, w=10, s=5, d_in=100)
@@ -50,7 +51,7 @@ def test_every_point_is_simulated(bench, results):
 
 def test_every_miss_is_listed(bench, results):
     resonances, points, _ = results
-    problems = bench.judge(resonances, points, bench.read_pending())
+    problems = bench.judge(resonances, points, read_pending())
     assert not problems, "\n".join(problems)
 
 
@@ -198,7 +199,7 @@ def test_listed_unknown_item_fails(bench):
 
 
 def test_pending_file_is_read(bench):
-    rows = bench.read_pending()
+    rows = read_pending()
     assert rows["vco_core:drc"] == "the core is not drawn yet"
 
 
@@ -210,13 +211,13 @@ def test_pending_file_is_read(bench):
 def test_garbled_pending_file_fails(bench, tmp_path, text, message):
     path = tmp_path / "pending"
     path.write_text(text)
-    with pytest.raises(bench.PendingError, match=message):
-        bench.read_pending(path)
+    with pytest.raises(PendingError, match=message):
+        read_pending(path)
 
 
 def test_missing_pending_file_fails(bench, tmp_path):
-    with pytest.raises(bench.PendingError, match="cannot read"):
-        bench.read_pending(tmp_path / "absent")
+    with pytest.raises(PendingError, match="cannot read"):
+        read_pending(tmp_path / "absent")
 
 
 # REPORT

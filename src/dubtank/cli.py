@@ -6,6 +6,7 @@ import sys
 from dubtank.inductor import geometry
 from dubtank.inductor.geometry import GeometryError, Spiral
 from dubtank.inductor.jenei import ModelError
+from dubtank.inductor.optimize import KIT_STACK, OptimizeError, Range, Sweep, Target, load_process, optimize
 from dubtank.inductor.resonance import F_SEARCH_LIMIT, SearchLimitError, self_resonance
 from dubtank.inductor.yue import F_DESIGN, load_substrate, spiral_model
 from dubtank.kit import KitError
@@ -53,7 +54,50 @@ def parser():
     spiral.add_argument("--rtm2", type=_number("rtm2"), default=1.0, help="top-metal sheet resistance scale")
     spiral.add_argument("--gds", help="write the layout to this GDS file")
     spiral.add_argument("--json", action="store_true", help="print JSON with the unit in every key")
+
+    search = commands.add_parser("optimize", help="find the spiral of highest Q for an inductance at a frequency")
+    search.add_argument("--l0", type=_number("l0"), required=True, help="inductance in H")
+    search.add_argument("--f", type=_number("f"), required=True, help="frequency in Hz")
+    search.add_argument("--dout-max", type=_number("dout-max"), required=True, help="largest outer diameter in um")
+    search.add_argument("--n", type=_range("n"), required=True, help="turns as LO:HI:STEP, in quarter turns")
+    search.add_argument("--w", type=_range("w"), required=True, help="trace width in um as LO:HI:STEP")
+    search.add_argument("--s", type=_range("s"), required=True, help="space in um as LO:HI:STEP")
+    search.add_argument("--shape", choices=geometry.SHAPES, default="square")
+    search.add_argument("--stack", default=KIT_STACK, help=f"{KIT_STACK} (the kit) or a stack of data/stacks/")
+    search.add_argument("--srf-ratio", type=_number("srf-ratio"), default=Target.srf_ratio,
+                        help="self-resonance at least this many times f")
+    search.add_argument("--rs-max", type=_number("rs-max"), help="largest Rs in ohm at f")
+    search.add_argument("--cs-max", type=_number("cs-max"), help="largest Cs in F")
+    search.add_argument("--json", action="store_true", help="print JSON with the unit in every key")
     return top
+
+
+def _range(name):
+    def parse(text):
+        parts = text.split(":")
+        if len(parts) != 3:
+            raise argparse.ArgumentTypeError(f"{name} reads {text!r}, expected LO:HI:STEP")
+        values = [_number(name)(part) for part in parts]
+        return Range(*values)
+    return parse
+
+
+def optimize_report(args):
+    target = Target(l0=args.l0, f=args.f, d_out_max=args.dout_max, srf_ratio=args.srf_ratio, rs_max=args.rs_max,
+                    cs_max=args.cs_max)
+    result = optimize(target, Sweep(args.n, args.w, args.s), load_process(args.stack), args.shape)
+    return result, {"best": result.best.as_dict(), "runners_up": [design.as_dict() for design in result.runners_up],
+                    "evaluations": result.evaluations}
+
+
+def optimize_table(result):
+    lines = [f"{'':<10} {'n':>5} {'w':>6} {'s':>6} {'d_in':>9} {'d_out':>9} {'Ls':>8} {'Q':>7}",
+             f"{'':<10} {'':>5} {'um':>6} {'um':>6} {'um':>9} {'um':>9} {'nH':>8} {'':>7}"]
+    for label, design in [("best", result.best)] + [("runner-up", d) for d in result.runners_up]:
+        lines.append(f"{label:<10} {design.n:>5g} {design.w:>6g} {design.s:>6g} {design.d_in:>9.3f} "
+                     f"{design.d_out:>9.3f} {design.ls * 1e9:>8.4f} {design.q:>7.3f}")
+    lines.append(f"{result.evaluations} evaluations of Ls over {result.points} grid points")
+    return "\n".join(lines)
 
 
 def spiral_report(args):
@@ -124,7 +168,13 @@ def spiral_table(report):
 def main(argv=None):
     try:
         args = parser().parse_args(argv)
-        report = spiral_report(args)
+        if args.command == "optimize":
+            result, report = optimize_report(args)
+        else:
+            report = spiral_report(args)
+    except OptimizeError as error:
+        print(f"dubtank: error: {error}", file=sys.stderr)
+        return 2
     except (GeometryError, SpiralRuleError) as error:
         size = str(error).split(" ", 1)[0]
         option = OPTIONS.get(size)
@@ -137,7 +187,10 @@ def main(argv=None):
         print(f"dubtank: error: {error}", file=sys.stderr)
         return 1
 
-    print(json.dumps(report, indent=1) if args.json else spiral_table(report))
+    if args.json:
+        print(json.dumps(report, indent=1))
+    else:
+        print(optimize_table(result) if args.command == "optimize" else spiral_table(report))
     return 0
 
 

@@ -1,6 +1,8 @@
 import math
 from dataclasses import dataclass
 
+import numpy as np
+
 from dubtank.kit import drc_rule
 
 GRID_NM = 5
@@ -267,3 +269,53 @@ def octagon_problems(spiral):
         problems.append(f"the via pad reaches x = {pad_end / 1000:g} um, past the first corner's cut at "
                         f"{inner_end / 1000:g} um, so d_in is too small for w")
     return problems
+
+
+# FORMULA
+# The search runs on the formula, with d_in continuous from 0 and sizes in um on numpy arrays or floats. Its length is
+# the drawing's without the grid: exact for the square and within the snapping of the cuts for the octagon.
+
+def _floor_half_sum(sides):
+    """Sum of floor(k / 2) for k below sides."""
+    half = sides // 2
+    return half * (half - 1) + (sides % 2) * half
+
+
+def _cut_sum(sides, d, pitch):
+    """Sum of the octagon's centreline cuts at the corners 0 .. sides - 1 of the square spiral."""
+    quarter, rest = sides // 4, sides % 4
+    steps = 2 * quarter * (quarter - 1) + rest * quarter  # sum of k // 4
+    phases = 6 * quarter + rest * (rest - 1) // 2  # sum of k % 4
+    return (sides * (d - pitch / 2) + phases * pitch / 2) / (2 + math.sqrt(2)) + (2 - math.sqrt(2)) * pitch * steps
+
+
+def formula_length_um(shape, n, w, s, d_in):
+    """Length of the turns in um as a continuous function of d_in, from the inner end to the outer corner."""
+    if shape not in SHAPES:
+        raise GeometryError(f"shape {shape!r} is not one of {', '.join(SHAPES)}")
+    sides = np.rint(np.asarray(n) * 4).astype(int)
+    pitch = np.asarray(w) + s
+    d = np.asarray(d_in) + w
+    length = sides * d + pitch * _floor_half_sum(sides)
+    if shape == "octagon":
+        first_cut = (d - pitch / 2) / (2 + math.sqrt(2))
+        start = np.maximum(0, w + first_cut - np.asarray(w) / math.sqrt(2))
+        length = length - start - (2 - math.sqrt(2)) * (_cut_sum(sides, d, pitch) - first_cut)
+    return length[()] if isinstance(length, np.ndarray) else length
+
+
+def formula_outer_um(n, w, s):
+    """d_out - d_in in um, the same for both shapes."""
+    sides = np.rint(np.asarray(n) * 4).astype(int)
+    pitch = np.asarray(w) + s
+    right, up, left, down = ((sides + 3 - k) // 4 for k in range(4))  # sides run right, up, left, down in turn
+    steps = np.maximum(right - 1 + left, up - 1 + down)
+    outer = 2 * np.asarray(w) + pitch * steps
+    return outer[()] if isinstance(outer, np.ndarray) else outer
+
+
+def formula_crossings(n):
+    """Turns that the underpass crosses: the sides that run right after the first."""
+    sides = np.rint(np.asarray(n) * 4).astype(int)
+    crossings = (sides + 3) // 4 - 1
+    return crossings[()] if isinstance(crossings, np.ndarray) else crossings

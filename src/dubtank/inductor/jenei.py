@@ -1,5 +1,7 @@
 import math
 
+import numpy as np
+
 from dubtank.inductor import geometry
 
 MU_0 = 4e-7 * math.pi  # H/m
@@ -36,6 +38,31 @@ def jenei_ls(n, w, s, length_um, thickness):
     ls = l_self + m_minus + m_plus
     if not math.isfinite(ls):
         raise ModelError(f"Jenei's Ls is {ls} for n = {n:g}, w = {w:g} um, s = {s:g} um, l = {length_um:g} um")
+    return ls
+
+
+def jenei_ls_array(n, w, s, length_um, thickness):
+    """jenei_ls over numpy arrays of equal shape, for the grid search; M+ is zero wherever n = 1."""
+    n, w, s, length_um = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (n, w, s, length_um)))
+    l = length_um * 1e-6
+    scale = MU_0 / (2 * math.pi) * l
+    whole = np.floor(n + 1e-9)
+
+    l_self = scale * (np.log(l / (n * (w * 1e-6 + thickness))) - 0.2)
+    m_minus = -0.47 * scale * n
+
+    coupled = n > 1
+    denominator = np.where(coupled, 3 * (2 * n - whole - 1), 1.0)
+    d_plus = np.where(coupled, (w + s) * (3 * n - 2 * whole - 1) * (whole + 1) / denominator, 1.0)
+    ratio = l / (4 * n * d_plus * 1e-6)
+    bracket = np.arcsinh(ratio) - np.sqrt(1 + 1 / ratio ** 2) + 1 / ratio
+    m_plus = np.where(coupled, scale * (n - 1) * bracket, 0.0)
+
+    ls = l_self + m_minus + m_plus
+    if not np.all(np.isfinite(ls)):
+        index = np.flatnonzero(~np.isfinite(ls))[0]
+        raise ModelError(f"Jenei's Ls is {ls.flat[index]} for n = {n.flat[index]:g}, w = {w.flat[index]:g} um, "
+                         f"s = {s.flat[index]:g} um, l = {length_um.flat[index]:g} um")
     return ls
 
 

@@ -70,6 +70,16 @@ def skin_resistance(rho, thickness, length, width, f):
     return rho * length / (width * t_eff)
 
 
+def closed_form_q(f, ls, rs, cs, cox, csi, rsi, c_lead):
+    """Q with one end grounded from the Yue elements at f; plain arithmetic, so numpy arrays work too."""
+    omega = 2 * math.pi * f
+    rp = 1 / (omega ** 2 * cox ** 2 * rsi) + rsi * (cox + csi) ** 2 / cox ** 2
+    cp = cox * (1 + omega ** 2 * (cox + csi) * csi * rsi ** 2) / (1 + omega ** 2 * (cox + csi) ** 2 * rsi ** 2)
+    cp = cp + c_lead
+    ratio = omega * ls / rs
+    return ratio * rp / (rp + (ratio ** 2 + 1) * rs) * (1 - (cp + cs) * (omega ** 2 * ls + rs ** 2 / ls))
+
+
 # MODEL
 
 @dataclass(frozen=True)
@@ -118,15 +128,7 @@ class SpiralModel:
 
     def q(self):
         """Q with LB grounded, by the binary-search paper's formula, Section 2, with the outer lead in Cp."""
-        omega = 2 * math.pi * self.f
-        ls, rs, cs = self.ls, self.rs, self.cs
-        cox, csi, rsi = self.cox, self.csi, self.rsi
-        rp = 1 / (omega ** 2 * cox ** 2 * rsi) + rsi * (cox + csi) ** 2 / cox ** 2
-        cp = cox * (1 + omega ** 2 * (cox + csi) * csi * rsi ** 2) / (1 + omega ** 2 * (cox + csi) ** 2 * rsi ** 2)
-        cp += self.c_lead_outer
-        ratio = omega * ls / rs
-        return (ratio * rp / (rp + (ratio ** 2 + 1) * rs)
-                * (1 - (cp + cs) * (omega ** 2 * ls + rs ** 2 / ls)))
+        return closed_form_q(self.f, self.ls, self.rs, self.cs, self.cox, self.csi, self.rsi, self.c_lead_outer)
 
     def q_from_impedance(self, f=None):
         z = self.impedance(f)

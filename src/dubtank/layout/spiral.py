@@ -2,6 +2,7 @@ import math
 
 import gdstk
 import klayout.db as kdb
+import numpy as np
 
 from dubtank.inductor import geometry
 from dubtank.kit import drc_rule
@@ -183,6 +184,13 @@ def lead_lengths_um(spiral):
     outer = lead[2] - lead[0] if dx else lead[3] - lead[1]
     underpass = underpass_box_nm(spiral)
     return outer / 1000, (w / 2 - underpass[1]) / 1000
+
+
+def formula_lead_lengths_um(n, w, s):
+    """lead_lengths_um from n, w and s alone, on numpy arrays too: the underpass also spans the turns below the pad."""
+    sides = np.rint(np.asarray(n) * 4).astype(int)
+    reach = (MARGIN_NM + STUB_NM) / 1000 + np.asarray(w) / 2
+    return reach, reach + (sides // 4) * (np.asarray(w) + s)
 
 
 def underpass_crossings(spiral):

@@ -1,0 +1,2 @@
+[metal
+thickness_um = 2.0
