@@ -284,7 +284,7 @@ def report(resonances, points, version, run):
         "tests/test_q_invariant.py runs the same grid and fails on a miss that signoff/pending does not list.",
         "The check covers the closed-form Q and self-resonance, the netlist writer and the inductor2 model library. "
         "Both sides take Ls, Rs and the shunt values from the same Yue model, so a wrong value there passes it. Ls is "
-        "held by the Jenei against Greenhouse invariant (invariant:jenei_within_10pct_of_greenhouse) and the element "
+        "compared with the Greenhouse summation of the drawn segments in doc/jenei_greenhouse.md, and the element "
         "values by tests/test_yue.py.",
         f"The grid holds {len(GEOMETRIES)} geometries of each shape ({shapes}) at {temperatures} C with rtm2 = "
         f"{RTM2:g}, and Q is taken at {fractions} of each spiral's own self-resonance. The figures were made with "

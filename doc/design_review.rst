@@ -85,8 +85,10 @@ Findings R1 to R12
      - medium
      - BSA returns the upper end of the final bracket, and the sequential search the first 1 um point at or above L0.
        M+ is zero at n = 1. There is no solution when DMAX < DMIN + ACCUR. A non-finite L is an error.
-     - Not built. ``unbuilt:bsa_search``, ``invariant:bsa_matches_sequential`` and
-       ``invariant:no_solution_outside_range``.
+     - ``src/dubtank/inductor/search.py`` with ``tests/test_search.py``: BSA within ACCUR of the sequential search
+       for 154 roots at and near 0 and 500 um and at n = 1, both answers in [root, root + 1 um) of the formula's own
+       root, no solution just past either end or for a range shorter than ACCUR, a non-finite L as an error.
+       ``tests/test_optimize.py`` sweeps with DMAX negative at most points of the kit's grid.
    * - R7
      - Calibration leaves its mismatch sample
      - Running ngspice 35 times per calibration either repeats one chip for all 30 samples or measures each code on a
@@ -105,7 +107,8 @@ Findings R1 to R12
      - Part done. The generator refuses s below 5 um where w is above 5 um, naming TM2.bR, and refuses w or s below
        TM2.a or TM2.b (``tests/test_spiral.py``). Our wide-line check (``src/dubtank/rules/wide_line.py``) runs on
        every gallery cell in ``make wideline``, inside IND too, with ``tests/test_wide_line.py`` at w 5.00 and
-       5.005 um and run 50 and 50.005 um. The optimiser floor comes with ``unbuilt:optimiser``.
+       5.005 um and run 50 and 50.005 um. The optimiser drops a point with w above 5 um and s below 5 um before its
+       search (``tests/test_optimize.py`` at w 4.995 to 5.01 um and s 4.99 to 5.005 um in 5 nm steps).
    * - R9
      - Memory of parallel runs
      - 8 runs at 4 GB exceed 24 GiB. A 10 us pnoise run that saves every node writes about 6 GB.
@@ -120,7 +123,10 @@ Findings R1 to R12
        points leave the scalar loop after two evaluations.
      - low
      - The gate is the exact count of formula evaluations. Speed is measured and recorded, and gates nothing.
-     - Not built. ``unbuilt:optimiser``.
+     - ``tests/test_optimize.py`` holds every search to 11 evaluations, plus one at the drawn d_in, over the
+       paper's 30,800 points with DMAX at 500 um. doc/optimiser_study.md records the speed. Its run found the numpy
+       sweep faster than the scalar loop by more than the review's estimate, because the scalar loop calls Python
+       for every evaluation.
    * - R11
      - Steps too large
      - One step of the first plan held two whole signoff runs of at least 48 min each, and another held 13 items.
@@ -169,7 +175,9 @@ simulated. The rules for S1, S2, S4 and S5 are written in ``doc/vco_core.md``.
      - high
      - Planned. The signed mutual inductance of both drawn spirals and the lead inductance, both from the Greenhouse
        code, go into the extracted netlist. This is tested for both winding senses.
-     - Not built. ``unbuilt:spiral_coupling``, with the Greenhouse code in ``unbuilt:greenhouse``.
+     - Not built. ``unbuilt:spiral_coupling``. The Greenhouse code is built (``src/dubtank/inductor/greenhouse.py``,
+       with parallel and inclined filaments against numerical integrals and both senses in
+       ``tests/test_greenhouse.py``).
    * - S3
      - The re-measure check reads the TopMetal2 turns and does not see a spiral that is open, shorted or
        misconnected elsewhere, such as a cut underpass or a stray TopMetal1 wire touching it.
@@ -223,8 +231,8 @@ plan as noted.
      - medium
      - The generator refuses an IND area above 400 um, naming GFil.i. The search and the optimiser must take their
        outer limit from the same rule.
-     - ``tests/test_spiral.py`` at 400 um and 5 nm past it. Held open for the search by ``unbuilt:bsa_search`` and
-       ``unbuilt:optimiser``.
+     - ``tests/test_spiral.py`` at 400 um and 5 nm past it. On the kit's stack the optimiser takes DMAX from the
+       smaller of the outer limit and 380 um (``tests/test_optimize.py``, a sweep at 400 um equals one at 380 um).
    * - B2
      - Jenei's printed length l = (4n + 1) d_in + (4 N_i + 1) N_i (w + s) differs from the drawn length by up to 22%
        (n = 1, w = 10 um, s = 5 um, d_in = 100 um). With its own l, Jenei's Ls missed the Greenhouse sum by more than
@@ -234,14 +242,16 @@ plan as noted.
        will note that the paper uses its own l.
      - Fixed for Ls in ``src/dubtank/inductor/jenei.py``, with a hand calculation in ``tests/test_jenei.py``. A scan
        of the generator's range while the model was built found the printed l up to 62% off the drawn one (n = 1.75,
-       w = 30 um, s = 5 um, d_in = 5 um), more than the 22% of the probe. The comparison with Greenhouse is held open
-       by ``invariant:jenei_within_10pct_of_greenhouse``.
+       w = 30 um, s = 5 um, d_in = 5 um), more than the 22% of the probe. doc/jenei_greenhouse.md compares Jenei
+       with the drawn l and Greenhouse on twelve geometries of each shape. One square (10.5%) and eleven octagons lie
+       outside 10%, each a row of ``signoff/pending`` (G1 below).
    * - B3
      - A binary search from DMIN 0 in steps of DMAX / 2^k returns a d_in off the 5 nm grid or below s, which the
        generator refuses.
      - low
-     - The search rounds d_in up to the grid, which keeps L at or above L0, and starts at DMIN = s.
-     - Held open by ``unbuilt:bsa_search``.
+     - The search runs on the formula from DMIN = 0, as the plan asks, and the optimiser rounds its answer up to the
+       grid, which keeps L at or above L0, and drops a d_in below s.
+     - ``tests/test_optimize.py`` (every solved point at or above L0, a d_in below s dropped).
    * - B4
      - Two spirals side by side in the core whose no-fill areas touch merge into one shape above 400 um and fail
        GFil.i, although each passes alone.
@@ -377,7 +387,9 @@ Every cell passed DRC and our wide-line check.
      - The self-resonance is found where the full closed-form Q, with Cp and Rs taken at each frequency, crosses zero.
        The optimiser's self-resonance bound must use the same function.
      - ``tests/test_resonance.py`` (the lossless estimate written out in the test), ``tests/test_q_invariant.py``.
-       The optimiser is ``unbuilt:optimiser``.
+       The optimiser keeps a design only where the closed-form Q at the ratio times f is positive, with Rs and Cp
+       taken there. ``tests/test_optimize.py`` compares that with the self-resonance of every design of a grid whose
+       self-resonances lie on both sides of the bound.
 
 An independent review of the octagon, the Q invariant and the wide-line check, by a helper that had no part in them,
 ran its cases in a copy of commit 634c9fd. It found W7 to W10. Its probes drew 1494 random allowed octagons through
@@ -419,7 +431,130 @@ the kit's DRC (all passed) and 3000 shapes merged onto each kind of spiral (none
        halving Ls inside the model passes it. It does catch errors in the Q formula, the netlist writer and the
        model library (a dropped lead capacitance moved Q by 33%).
      - low
-     - doc/q_invariant.md says what it covers. Ls is held by the Jenei against Greenhouse invariant, still to be
-       built.
-     - ``invariant:jenei_within_10pct_of_greenhouse``, ``tests/test_yue.py`` (element values against values written
-       out in the test).
+     - doc/q_invariant.md says what it covers. Ls is compared with Greenhouse in doc/jenei_greenhouse.md.
+     - ``tests/test_jenei_greenhouse.py`` with its misses in ``signoff/pending``, ``tests/test_yue.py`` (element
+       values against values written out in the test).
+
+
+Findings of the optimiser's build
+---------------------------------
+
+These cases were found while Greenhouse, the searches and the optimiser were built. G3 and G4 came from the helper
+that wrote the Greenhouse code, which ran its own probes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 7 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - Jenei's Ls with the drawn length reads below Greenhouse for every geometry of the grid, by 0.85 to 10.5% for
+       squares and 6.7 to 23.8% for octagons. The optimiser sizes an octagon by Jenei, so the first tank's octagon is
+       drawn with 20.9% more inductance than L0 by Greenhouse. The helper found Greenhouse within 0.2 to 5.5% of
+       Mohan's modified Wheeler expression for both shapes at n = 2 and 6.
+     - medium
+     - None in this change. Each point outside 10% is a row of ``signoff/pending``, and
+       ``unbuilt:octagon_inductance`` holds the octagon's expression open. The VCO's tank is a square, which Jenei
+       sizes 6.2% below Greenhouse.
+     - ``tests/test_jenei_greenhouse.py``, doc/jenei_greenhouse.md, doc/optimiser_study.md.
+   * - G2
+     - The paper's example (8 nH at 1.6 GHz in 400 um) with w = 15 um and s = 5 um gives d_out 389.2 um and Q 4.95
+       in our drawing, against the paper's 301 um and 5.21. No n holds 8 nH in 301 um with these w and s by Jenei
+       with our length.
+     - low
+     - None. The study states our length and the assumed substrate and metal, and puts the paper's numbers beside
+       ours.
+     - doc/optimiser_study.md (not gated).
+   * - G3
+     - The collinear limit of the parallel-filament primitive, as first written for the helper, was ``x ln(2|x|) - |x|``.
+       H is even in x, so two collinear filaments with the first before the second got the wrong sign.
+     - medium
+     - The code takes ``|x| ln(2|x|) - |x|``.
+     - ``tests/test_greenhouse.py`` (collinear filaments in both orders).
+   * - G4
+     - ``pytest.approx(..., rel=1e-4)`` keeps its default absolute tolerance of 1e-12, which for Ls near 1e-10 H
+       loosens the hand calculation of ``tests/test_jenei.py`` to about 1%.
+     - low
+     - The check takes ``abs=0``.
+     - ``tests/test_jenei.py``.
+   * - G5
+     - The scalar sweep's wide-line test took ``~`` of a Python bool, which is -2 and so true, and searched points
+       that the rule removes.
+     - medium
+     - The rule uses ``np.logical_not``.
+     - ``tests/test_optimize.py`` (the vectorised and scalar sweeps agree at every point of the kit's grid).
+
+An independent review of the searches and the optimiser, by a helper that had no part in them, read the code and ran
+probes and 20 planted bugs in a copy. It compared the two sweeps at 54 cases, ran 20,000 random searches (each 2 or
+11 evaluations) and 7,030 self-resonance bounds against the self-resonance, and found no wrong best design. It found
+O1 to O9.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 7 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - O1
+     - A 5 nm step in w and s over n from 1 to 20 made 690 million points and a memory error, and a step of 1e-12
+       built its list for 19 s before the grid check.
+     - medium
+     - A range's start and step must lie on 0.25 (n) or the 5 nm grid before the list is built, and a range or grid
+       above 1,000,000 points is refused.
+     - ``tests/test_optimize.py``, ``tests/test_cli.py`` (bad sweeps).
+   * - O2
+     - f of 1e160 Hz or a self-resonance ratio of 1e300 crashed with a traceback, and f of 1e-300 Hz made Q NaN and
+       ended in "no design".
+     - low
+     - f must lie from 100 MHz to 200 GHz divided by the ratio, and a non-finite Rs or Q is an error.
+     - ``tests/test_optimize.py``, ``tests/test_cli.py``.
+   * - O3
+     - rs_max 0 or -1 and cs_max -1e-15 were accepted, and a grid emptied by the wide-line rule ended in a message
+       that did not name the rule.
+     - low
+     - Both limits must be positive, and the message counts the points removed at each stage.
+     - ``tests/test_cli.py``.
+   * - O4
+     - The GFil.i drop looked at the search's answer, up to 1 um above the root, so at an outer limit of 400 um a
+       design whose root lay at d_out 379.725 um was dropped (5 points of an 8 nH grid).
+     - low
+     - On the kit's stack DMAX follows the smaller of the outer limit and 380 um.
+     - ``tests/test_optimize.py`` (the sweeps at 400 and 380 um agree).
+   * - O5
+     - An outer limit of 1e307 um made the scalar loop overflow where the numpy sweep did not.
+     - low
+     - Both sweeps take DMAX from one function, which caps it at 500 um before flooring to the grid.
+     - ``tests/test_optimize.py`` (DMAX at 500 um with an outer limit of 1000 um).
+   * - O6
+     - The searches accepted ACCUR of NaN (an answer after 2 evaluations) and of 0 (an endless loop).
+     - low
+     - ACCUR must be positive and finite, DMIN finite and DMAX a number.
+     - ``tests/test_search.py``.
+   * - O7
+     - A stack file of data/stacks/ with a substrate resistivity in words, a negative depth or a C_sub 1000 times
+       its own derivation was accepted.
+     - low
+     - The stack's substrate is read by the same function as data/substrate.toml.
+     - ``tests/test_optimize.py`` with three files of tests/cases/.
+   * - O8
+     - The octagon's formula length reached 2.3e-4 of the drawn length (n = 6, w = 2 um, s = 5 um, d_in = 8.335 um),
+       above the test's 2e-4, and one kept octagon drew 8e-6 below L0.
+     - low
+     - The test holds 3e-4 and names that case. An octagon whose drawn Ls falls below L0 is refused.
+     - ``tests/test_optimize.py``.
+   * - O9
+     - Planted bugs that no test caught: d_in rounded down, DMAX rounded instead of floored, the 500 um cap removed,
+       the wide-line edge moved to 5.5 um, the scalar loop's GFil.i and Rs branches removed, and the command's
+       --rs-max, --cs-max and --srf-ratio dropped.
+     - medium
+     - Tests added for each.
+     - ``tests/test_optimize.py`` (every solved point at or above L0, an outer limit off the grid, a limit of
+       1000 um, the rule's edge, both sweeps with every condition set) and ``tests/test_cli.py`` (the conditions
+       reach the optimiser).

@@ -248,6 +248,18 @@ def test_optimize_json_is_the_optimiser(capsys, shape):
         assert set(design) == DESIGN_KEYS
 
 
+def test_optimize_conditions_reach_the_optimiser(capsys):
+    options = {"srf-ratio": "8", "rs-max": "3.5", "cs-max": "30e-15", "dout-max": "300"}
+    code, out, err = run(capsys, optimize_argv(**options) + ["--json"])
+    assert (code, err) == (0, "")
+    target = Target(2.5e-9, 2.45e9, 300, srf_ratio=8, rs_max=3.5, cs_max=30e-15)
+    expected = optimize(target, Sweep(Range(1, 6, 0.25), Range(2, 30, 1), Range(2, 10, 1)), load_process())
+    assert json.loads(out)["best"] == expected.best.as_dict()
+    free = optimize(Target(2.5e-9, 2.45e9, 300), Sweep(Range(1, 6, 0.25), Range(2, 30, 1), Range(2, 10, 1)),
+                    load_process())
+    assert expected.best != free.best
+
+
 def test_optimize_table(capsys):
     code, out, err = run(capsys, optimize_argv(stack="paper_example", **{"l0": "8e-9", "f": "1.6e9",
                                                                          "dout-max": "400", "n": "1:20:0.25",
@@ -260,7 +272,7 @@ def test_optimize_table(capsys):
 
 
 BAD_SEARCHES = [
-    ("n_off_quarter", optimize_argv(n="1:6:0.3"), r"\bn = 1\.3\b"),
+    ("n_off_quarter", optimize_argv(n="1:6:0.3"), r"\bn range has step 0\.3, which is not a multiple of 0\.25"),
     ("n_below_one", optimize_argv(n="0.5:6:0.25"), r"\bn = 0\.5\b"),
     ("range_empty", optimize_argv(w="30:2:1"), r"\bw range 30:2 is empty"),
     ("range_step_zero", optimize_argv(s="2:10:0"), r"\bs range has step 0"),
@@ -272,6 +284,12 @@ BAD_SEARCHES = [
     ("l0_unreachable", optimize_argv(l0="1e-7"), r"no design of the grid reaches L0 = 100 nH"),
     ("stack_unknown", optimize_argv(stack="nokit"), r"stack 'nokit' is not known"),
     ("l0_missing", optimize_argv(l0=None), r"--l0\b"),
+    ("f_huge", optimize_argv(f="1e160"), r"\bf = 1e\+160 Hz times the self-resonance ratio 3 must lie"),
+    ("srf_ratio_huge", optimize_argv(**{"srf-ratio": "1e300"}), r"must lie from 1e\+08 to 2e\+11 Hz"),
+    ("rs_max_zero", optimize_argv(**{"rs-max": "0"}), r"\brs_max = 0 must be positive"),
+    ("cs_max_negative", optimize_argv(**{"cs-max": "-1e-15"}), r"\bcs_max = -1e-15 must be positive"),
+    ("step_too_fine", optimize_argv(w="2:30:0.005", s="2:10:0.005", n="1:20:0.25"), r"above 1000000"),
+    ("only_wide_lines", optimize_argv(w="6:30:1", s="2:4:1"), r"of 1575 points, 1575 break the wide-line rule, 0 have no d_in"),
 ]
 
 

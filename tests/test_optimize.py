@@ -42,6 +42,8 @@ def drawable(shape):
                 except SpiralRuleError:
                     continue
                 yield spiral
+    if shape == "octagon":
+        yield Spiral(shape, n=6, w=2, s=5, d_in=8.335)  # the largest length error found, 2.3e-4
 
 
 # FORMULA AGAINST THE DRAWING
@@ -57,12 +59,14 @@ def test_formula_follows_the_drawing(shape):
             assert formula == pytest.approx(drawn, rel=1e-12)
         else:
             # The cuts are snapped to the grid, one diagonal pitch at a time
-            assert formula == pytest.approx(drawn, rel=2e-4)
+            assert formula == pytest.approx(drawn, rel=3e-4)
         assert d_in + geometry.formula_outer_um(n, w, s) == pytest.approx(geometry.d_out_um(spiral), abs=1e-9)
         assert geometry.formula_crossings(n) == underpass_crossings(spiral)
         assert formula_lead_lengths_um(n, w, s) == pytest.approx(lead_lengths_um(spiral), abs=1e-9)
         count += 1
     assert count > 500
+    largest = Spiral("octagon", n=6, w=2, s=5, d_in=8.335)
+    assert abs(geometry.formula_length_um("octagon", 6, 2, 5, 8.335) / geometry.length_um(largest) - 1) > 2e-4
 
 
 def test_figures_equal_the_model_of_a_drawn_square(kit, stack, substrate):
@@ -86,7 +90,7 @@ def test_vectorised_equals_scalar_on_paper_grid(paper):
     compare_sweeps(grid, sweep_scalar(PAPER_TARGET, PAPER_SWEEP, paper, "square"))
 
 
-def compare_sweeps(grid, scalar):
+def compare_sweeps(grid, scalar, kept=100):
     for name in ("n", "w", "s"):
         assert np.array_equal(getattr(grid, name), getattr(scalar, name))
     assert np.array_equal(grid.d_in, scalar.d_in, equal_nan=True)
@@ -95,7 +99,7 @@ def compare_sweeps(grid, scalar):
         a, b = getattr(grid, name), getattr(scalar, name)
         assert np.array_equal(np.isnan(a), np.isnan(b))
         assert np.allclose(a[~np.isnan(a)], b[~np.isnan(b)], rtol=1e-12, atol=0)
-    assert np.isfinite(grid.q).sum() > 100
+    assert np.isfinite(grid.q).sum() > kept
 
 
 def test_evaluations_per_search(paper):
@@ -129,12 +133,54 @@ def test_inner_diameter_below_space_is_dropped(kit):
 
 
 def test_turns_above_nofill_limit_are_dropped(kit):
-    target = Target(l0=8e-9, f=1e9, d_out_max=400)
-    points = sweep_grid(target, Sweep(Range(2, 6, 0.25), Range(10, 20, 5), Range(5, 5, 1)), kit, "square")
+    # GFil.i leaves d_out at most 380 um, so an outer limit of 400 um searches as one of 380 um
+    sweep = Sweep(Range(1, 8, 0.25), Range(2, 30, 1), Range(2, 10, 1))
+    wide = sweep_grid(Target(l0=8e-9, f=1e9, d_out_max=400), sweep, kit, "square")
+    tight = sweep_grid(Target(l0=8e-9, f=1e9, d_out_max=380), sweep, kit, "square")
+    compare_sweeps(wide, tight, kept=20)
+    d_out = wide.d_in + geometry.formula_outer_um(wide.n, wide.w, wide.s)
+    assert np.nanmax(d_out) <= 380
+    assert np.nanmax(d_out) > 379
+
+
+def test_outer_limit_off_the_grid_is_floored(kit):
+    target = replace(TANK, d_out_max=250.003)
+    points = sweep_grid(target, KIT_SWEEP, kit, "square")
     d_out = points.d_in + geometry.formula_outer_um(points.n, points.w, points.s)
-    assert (np.isfinite(points.d_in) & (d_out > 380)).any()
-    assert np.isnan(points.q[d_out > 380]).all()
-    assert (d_out[np.isfinite(points.q)] <= 380).all()
+    assert np.nanmax(d_out) <= 250
+    assert np.nanmax(d_out[np.isfinite(points.q)]) == pytest.approx(250)
+
+
+def test_solved_points_reach_l0(kit):
+    for shape in SHAPES:
+        points = sweep_grid(TANK, KIT_SWEEP, kit, shape)
+        solved = np.isfinite(points.d_in)
+        assert solved.sum() > 500
+        assert (points.ls[solved] >= TANK.l0).all()
+
+
+def test_dmax_is_capped_at_500(paper):
+    points = sweep_grid(replace(PAPER_TARGET, d_out_max=1000), PAPER_SWEEP, paper, "square")
+    assert (points.evaluations - np.isfinite(points.d_in)).max() == 11
+
+
+def test_wide_line_rule_at_its_edge(kit):
+    sweep = Sweep(Range(2, 2, 0.25), Range(4.995, 5.01, 0.005), Range(4.99, 5.005, 0.005))
+    points = sweep_grid(Target(l0=1e-9, f=2.45e9, d_out_max=380), sweep, kit, "square")
+    searched = {(round(w, 3), round(s, 3)): e > 0 for w, s, e in zip(points.w, points.s, points.evaluations)}
+    assert searched[(5.0, 4.99)] and searched[(4.995, 4.995)]
+    assert not searched[(5.005, 4.995)] and not searched[(5.01, 4.99)]
+    assert searched[(5.005, 5.0)] and searched[(5.01, 5.005)]
+
+
+def test_conditions_agree_in_both_sweeps(kit):
+    target = Target(l0=5e-9, f=2e9, d_out_max=400, srf_ratio=4, rs_max=6.0, cs_max=40e-15)
+    sweep = Sweep(Range(1, 8, 0.25), Range(2, 30, 2), Range(2, 10, 2))
+    for shape in SHAPES:
+        grid = sweep_grid(target, sweep, kit, shape)
+        compare_sweeps(grid, sweep_scalar(target, sweep, kit, shape), kept=20)
+        found = np.isfinite(grid.d_in)
+        assert (found & np.isnan(grid.q)).sum() > 50
 
 
 def test_self_resonance_bound_matches_the_self_resonance(kit, stack, substrate):
@@ -174,7 +220,7 @@ def points_of(q, d_in=50.0):
 
 @pytest.mark.parametrize("q, best", [([5.0, 6.0], 11), ([6.0, 5.0], 10), ([6.0, 6.0], 10), ([np.nan, 1.0], 11)])
 def test_rank_picks_highest_q_first_point_among_equals(kit, q, best):
-    designs, _ = rank(points_of(q), kit, "square")
+    designs, _ = rank(points_of(q), kit, "square", 1e-12)
     assert designs[0].w == best
 
 
@@ -183,7 +229,7 @@ def test_rank_skips_what_the_generator_refuses(kit):
     points = Points(n=np.array([1.0, 1.0]), w=np.array([2.0, 2.0]), s=np.array([2.0, 2.0]),
                     d_in=np.array([3.0, 3.305]), ls=np.full(2, 1e-10), q=np.array([9.0, 8.0]),
                     evaluations=np.ones(2, dtype=int))
-    designs, refused = rank(points, kit, "octagon")
+    designs, refused = rank(points, kit, "octagon", 1e-12)
     assert [d.d_in for d in designs] == [3.305]
     assert refused[0][0].d_in == 3.0 and "octagon" in refused[0][1]
 
@@ -204,15 +250,20 @@ def test_best_designs_draw_and_reach_l0(kit):
 # REQUESTS
 
 @pytest.mark.parametrize("sweep, message", [
-    (Sweep(Range(1, 6, 0.3), Range(2, 30, 1), Range(2, 10, 1)), "multiple of 0.25"),
+    (Sweep(Range(1, 6, 0.3), Range(2, 30, 1), Range(2, 10, 1)), "step 0.3, which is not a multiple of 0.25"),
     (Sweep(Range(0.75, 6, 0.25), Range(2, 30, 1), Range(2, 10, 1)), "at least 1"),
     (Sweep(Range(6, 1, 0.25), Range(2, 30, 1), Range(2, 10, 1)), "empty"),
     (Sweep(Range(1, 6, 0.25), Range(-2, 30, 1), Range(2, 10, 1)), "must be positive"),
     (Sweep(Range(1, 6, 0.25), Range(2, 30, 0), Range(2, 10, 1)), "step"),
     (Sweep(Range(1, 6, 0.25), Range(1.995, 30, 1), Range(2, 10, 1)), r"TM2\.a"),
     (Sweep(Range(1, 6, 0.25), Range(2, 30, 1), Range(1.995, 10, 1)), r"TM2\.b"),
-    (Sweep(Range(1, 6, 0.25), Range(2, 30.005, 0.005), Range(2, 10, 1)), r"Slt\.c"),
-    (Sweep(Range(1, 6, 0.25), Range(2, 3, 0.0025), Range(2, 10, 1)), "grid"),
+    (Sweep(Range(1, 1, 0.25), Range(2, 30.005, 0.005), Range(2, 2, 1)), r"Slt\.c"),
+    (Sweep(Range(1, 6, 0.25), Range(2, 3, 0.0025), Range(2, 10, 1)), "not a multiple of 0.005"),
+    (Sweep(Range(1, 6, 0.25), Range(2.0025, 3, 0.005), Range(2, 10, 1)), "not a multiple of 0.005"),
+    (Sweep(Range(1.1, 6, 0.25), Range(2, 3, 1), Range(2, 10, 1)), "not a multiple of 0.25"),
+    (Sweep(Range(1, 20, 0.25), Range(2, 30, 0.005), Range(2, 10, 0.005)), "above 1000000"),
+    (Sweep(Range(1, 6, 0.25), Range(2, 30, 1), Range(2, 10, 0.000005)), "not a multiple"),
+    (Sweep(Range(1, 6, 0.25), Range(2, 3e9, 0.005), Range(2, 10, 1)), "above the grid's 1000000"),
 ])
 def test_bad_sweep_is_refused(kit, sweep, message):
     with pytest.raises(OptimizeError, match=message):
@@ -221,7 +272,9 @@ def test_bad_sweep_is_refused(kit, sweep, message):
 
 @pytest.mark.parametrize("change, message", [
     ({"l0": -1e-9}, "L0"), ({"f": 0.0}, "f"), ({"d_out_max": math.nan}, "d_out_max"), ({"srf_ratio": 0.5}, "ratio"),
-    ({"l0": 1e-6}, "no design"), ({"d_out_max": 20}, "no design"),
+    ({"l0": 1e-6}, "no design"), ({"d_out_max": 20}, "no design"), ({"f": 1e160}, "must lie from"),
+    ({"f": 9.9e7}, "must lie from"), ({"srf_ratio": 1e300}, "must lie from"), ({"rs_max": 0.0}, "rs_max"),
+    ({"cs_max": -1e-15}, "cs_max"), ({"rs_max": math.nan}, "rs_max"),
 ])
 def test_bad_target_is_refused(kit, change, message):
     with pytest.raises(OptimizeError, match=message):
@@ -245,6 +298,9 @@ def test_unknown_stack_is_refused():
     ("stack_missing_section.toml", r"\[substrate\] is missing"),
     ("stack_garbled_value.toml", "metal.thickness_um"),
     ("stack_not_toml.toml", "cannot read"),
+    ("stack_substrate_text_resistivity.toml", "resistivity_ohm_m must be a positive number"),
+    ("stack_substrate_negative_depth.toml", "depth_um must be a positive number"),
+    ("stack_substrate_c_sub_not_derived.toml", "c_sub_f_per_um2 = 1.05365e-15 does not follow"),
 ])
 def test_garbled_stack_is_refused(case, message):
     with pytest.raises(OptimizeError, match=message):

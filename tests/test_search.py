@@ -179,3 +179,18 @@ def test_grid_search_non_finite_is_an_error():
         return np.where(index == 1, np.nan, d_in * 1e-9)
     with pytest.raises(ModelError, match="grid point 1"):
         bsa_search_grid(100e-9, inductance, np.zeros(3), np.full(3, 500.0))
+
+
+@pytest.mark.parametrize("range_, message", [
+    ({"accur": 0.0}, "ACCUR"), ({"accur": -1.0}, "ACCUR"), ({"accur": math.nan}, "ACCUR"),
+    ({"dmin": math.nan}, "DMIN"), ({"dmin": -math.inf}, "DMIN"), ({"dmax": math.nan}, "DMAX"),
+])
+@pytest.mark.parametrize("search", [bsa_search, sequential_search])
+def test_bad_range_is_an_error(search, range_, message):
+    with pytest.raises(ModelError, match=message):
+        search(100.3, lambda d_in: d_in, **range_)
+
+
+def test_grid_search_bad_accur_is_an_error():
+    with pytest.raises(ModelError, match="ACCUR"):
+        bsa_search_grid(100.3, lambda index, d_in: d_in, np.zeros(1), np.full(1, DMAX_UM), accur=0.0)

@@ -7,9 +7,10 @@ import numpy as np
 
 from dubtank.inductor import geometry
 from dubtank.inductor.geometry import GRID_NM, GeometryError, Spiral
-from dubtank.inductor.jenei import ModelError, jenei_ls, jenei_ls_array
+from dubtank.inductor.jenei import ModelError, inductance, jenei_ls, jenei_ls_array
+from dubtank.inductor.resonance import F_SCAN_LOW, F_SEARCH_LIMIT
 from dubtank.inductor.search import ACCUR_UM, DMAX_UM, DMIN_UM, bsa_search, bsa_search_grid
-from dubtank.inductor.yue import closed_form_q, load_substrate, skin_resistance
+from dubtank.inductor.yue import closed_form_q, load_substrate, read_substrate, skin_resistance
 from dubtank.kit import drc_rule
 from dubtank.layout.spiral import MARGIN_NM, SpiralRuleError, check_request, formula_lead_lengths_um
 from dubtank.stack import EPSILON_0, T_NOMINAL_C, load_stack
@@ -19,6 +20,7 @@ STACKS = Path(__file__).resolve().parents[3] / "data" / "stacks"
 SRF_RATIO = 3.0  # self-resonance at least this many times f
 RUNNERS_UP = 4
 GRID_UM = GRID_NM / 1000
+MAX_POINTS = 1_000_000  # of a grid, about 100 MB of arrays
 
 
 class OptimizeError(ValueError):
@@ -77,7 +79,6 @@ def kit_process(temp_c=T_NOMINAL_C, rtm2=1.0):
 STACK_KEYS = {
     "metal": ("thickness_um", "resistivity_ohm_m"),
     "oxide": ("t_ox_um", "t_ox12_um", "permittivity"),
-    "substrate": ("c_sub_f_per_um2", "g_sub_s_per_um2"),
     "ranges": ("w_min_um", "s_min_um"),
 }
 
@@ -102,6 +103,14 @@ def read_stack_file(path):
                 raise OptimizeError(f"{path}: {group}.{key} must be a positive number, reads {value!r}")
             values[key] = float(value)
 
+    section = table.get("substrate")
+    if not isinstance(section, dict):
+        raise OptimizeError(f"{path}: section [substrate] is missing")
+    try:
+        substrate, _ = read_substrate(section, f"{path} [substrate]")
+    except ModelError as error:
+        raise OptimizeError(str(error)) from None
+
     eps = values["permittivity"] * EPSILON_0
     return Process(
         name=path.stem,
@@ -111,8 +120,8 @@ def read_stack_file(path):
         underpass_rho=0.0,
         oxide=eps / (values["t_ox_um"] * 1e-6),
         oxide12=eps / (values["t_ox12_um"] * 1e-6),
-        c_sub=values["c_sub_f_per_um2"] * 1e12,
-        g_sub=values["g_sub_s_per_um2"] * 1e12,
+        c_sub=substrate.c_sub,
+        g_sub=substrate.g_sub,
         w_min=values["w_min_um"],
         s_min=values["s_min_um"],
     )
@@ -136,17 +145,25 @@ class Range:
     high: float
     step: float
 
-    def values(self, name):
+    def values(self, name, unit):
+        """The grid's values; low and step must lie on the unit (0.25 for n, the 5 nm grid for sizes)."""
         if not all(math.isfinite(v) for v in (self.low, self.high, self.step)):
-            raise OptimizeError(f"{name} range {self} is not finite")
+            raise OptimizeError(f"{name} range {self.low:g}:{self.high:g}:{self.step:g} is not finite")
         if self.step <= 0:
             raise OptimizeError(f"{name} range has step {self.step:g}, which must be positive")
         if self.low <= 0:
             raise OptimizeError(f"{name} range starts at {self.low:g}, which must be positive")
         if self.high < self.low:
             raise OptimizeError(f"{name} range {self.low:g}:{self.high:g} is empty")
+        for label, value in (("starts at", self.low), ("has step", self.step)):
+            units = value / unit
+            if abs(units - round(units)) > 1e-6:
+                raise OptimizeError(f"{name} range {label} {value:g}, which is not a multiple of {unit:g}")
         count = math.floor((self.high - self.low) / self.step + 1e-9) + 1
-        return [self.low + k * self.step for k in range(count)]
+        if count > MAX_POINTS:
+            raise OptimizeError(f"{name} range holds {count} values, above the grid's {MAX_POINTS}")
+        units, step = round(self.low / unit), round(self.step / unit)
+        return [(units + k * step) * unit for k in range(count)]
 
 
 @dataclass(frozen=True)
@@ -168,20 +185,13 @@ class Sweep:
 
 def grid(sweep, process):
     """n, w and s of every grid point, in the order of the paper's loops (n outermost), refused below a rule."""
-    axes = {}
-    for name in ("n", "w", "s"):
-        values = getattr(sweep, name).values(name)
-        for value in values:
-            if name == "n":
-                if abs(value * 4 - round(value * 4)) > 1e-9 or value < 1:
-                    raise OptimizeError(f"n = {value:g} must be a multiple of 0.25 and at least 1")
-            else:
-                try:
-                    geometry.to_nm(value, name)
-                except GeometryError as error:
-                    raise OptimizeError(str(error)) from None
-        axes[name] = np.array([round(v * 4) / 4 for v in values] if name == "n" else
-                              [round(v * 1000) / 1000 for v in values])
+    axes = {name: np.array(getattr(sweep, name).values(name, 0.25 if name == "n" else GRID_UM))
+            for name in ("n", "w", "s")}
+    if axes["n"][0] < 1:
+        raise OptimizeError(f"n = {axes['n'][0]:g} must be at least 1")
+    size = axes["n"].size * axes["w"].size * axes["s"].size
+    if size > MAX_POINTS:
+        raise OptimizeError(f"the grid holds {size} points, above {MAX_POINTS}")
 
     rules = {"w": (process.w_min, "TM2.a" if process.kit else f"{process.name} w_min_um"),
              "s": (process.s_min, "TM2.b" if process.kit else f"{process.name} s_min_um")}
@@ -201,6 +211,13 @@ def check_target(target):
             raise OptimizeError(f"{name} = {value:g} must be positive")
     if not (math.isfinite(target.srf_ratio) and target.srf_ratio >= 1):
         raise OptimizeError(f"the self-resonance ratio {target.srf_ratio:g} must be at least 1")
+    if not F_SCAN_LOW <= target.f <= F_SEARCH_LIMIT / target.srf_ratio:
+        raise OptimizeError(f"f = {target.f:g} Hz times the self-resonance ratio {target.srf_ratio:g} must lie "
+                            f"from {F_SCAN_LOW:g} to {F_SEARCH_LIMIT:g} Hz")
+    for name in ("rs_max", "cs_max"):
+        value = getattr(target, name)
+        if value is not None and not (math.isfinite(value) and value > 0):
+            raise OptimizeError(f"{name} = {value:g} must be positive")
 
 
 # MODEL
@@ -224,16 +241,20 @@ def figures(process, shape, n, w, s, d_in, f, ls):
 
 
 def d_max(process, target, n, w, s):
-    """DMAX of every point: 500 um or what the outer limit leaves, on the grid."""
-    room = np.floor((target.d_out_max - geometry.formula_outer_um(n, w, s)) / GRID_UM + 1e-9) * GRID_UM
-    return np.minimum(DMAX_UM, room)
+    """DMAX of every point: 500 um or what the outer limit leaves, floored to the grid.
+
+    On the kit's stack the outer limit is also the largest d_out that GFil.i allows.
+    """
+    limit = target.d_out_max if process.turns_max is None else min(target.d_out_max, process.turns_max)
+    room = np.minimum(DMAX_UM, limit - geometry.formula_outer_um(n, w, s))
+    return np.floor(room / GRID_UM + 1e-6) * GRID_UM
 
 
 def allowed(process, w, s):
     """Points that the wide-line rule leaves."""
     if process.wide_w is None:
         return np.ones(np.shape(w), dtype=bool)
-    return ~((w > process.wide_w + 1e-9) & (s < process.wide_s - 1e-9))
+    return np.logical_not((np.asarray(w) > process.wide_w + 1e-9) & (np.asarray(s) < process.wide_s - 1e-9))
 
 
 def snap_up(d_in):
@@ -243,6 +264,9 @@ def snap_up(d_in):
 def keep(process, target, figures_at_f, figures_at_srf, n, w, s, d_in):
     """Conditions on the found designs, each True where the design stays."""
     rs, cs, q = figures_at_f
+    for name, values in (("Rs", rs), ("Q", q), ("Q at the self-resonance bound", figures_at_srf[2])):
+        if not np.all(np.isfinite(values)):
+            raise OptimizeError(f"{name} is not finite for some designs at f = {target.f:g} Hz")
     ok = q > 0
     ok &= figures_at_srf[2] > 0
     if target.rs_max is not None:
@@ -311,10 +335,9 @@ def sweep_scalar(target, sweep, process, shape):
 
     for index in range(count):
         n, w, s = float(n_all[index]), float(w_all[index]), float(s_all[index])
-        if process.wide_w is not None and w > process.wide_w + 1e-9 and s < process.wide_s - 1e-9:
+        if not allowed(process, w, s):
             continue
-        room = math.floor((target.d_out_max - geometry.formula_outer_um(n, w, s)) / GRID_UM + 1e-9) * GRID_UM
-        dmax = min(DMAX_UM, room)
+        dmax = float(d_max(process, target, n, w, s))
 
         def inductance(d_in):
             return jenei_ls(n, w, s, geometry.formula_length_um(shape, n, w, s, d_in), process.thickness)
@@ -330,6 +353,8 @@ def sweep_scalar(target, sweep, process, shape):
 
         at_f = figures(process, shape, n, w, s, drawn, target.f, ls)
         at_srf = figures(process, shape, n, w, s, drawn, target.srf_ratio * target.f, ls)
+        if not all(math.isfinite(value) for value in (at_f[0], at_f[2], at_srf[2])):
+            raise OptimizeError(f"Rs or Q is not finite at n = {n:g}, w = {w:g} um, s = {s:g} um")
         if at_f[2] <= 0 or at_srf[2] <= 0:
             continue
         if target.rs_max is not None and at_f[0] > target.rs_max:
@@ -373,8 +398,12 @@ class Result:
     refused: list  # (design, reason) of better designs that the generator cannot draw
 
 
-def rank(points, process, shape, count=1 + RUNNERS_UP):
-    """The designs of highest Q, first grid point first among equals, that the generator can draw."""
+def rank(points, process, shape, l0, count=1 + RUNNERS_UP):
+    """The designs of highest Q, first grid point first among equals, that the generator can draw.
+
+    An octagon's drawn length differs from the formula's by the snapping of its cuts, so an octagon whose drawn Ls
+    falls below L0 is refused too.
+    """
     index = np.flatnonzero(np.isfinite(points.q))
     order = index[np.argsort(-points.q[index], kind="stable")]
     designs, refused = [], []
@@ -389,6 +418,10 @@ def rank(points, process, shape, count=1 + RUNNERS_UP):
             except (GeometryError, SpiralRuleError) as error:
                 refused.append((design, str(error)))
                 continue
+            drawn = inductance(design.spiral(), process.thickness)
+            if drawn < l0:
+                refused.append((design, f"the drawn Ls of {drawn * 1e9:.6g} nH is below L0"))
+                continue
         designs.append(design)
         if len(designs) == count:
             break
@@ -399,8 +432,14 @@ def optimize(target, sweep, process, shape="square", scalar=False):
     if shape not in geometry.SHAPES:
         raise OptimizeError(f"shape {shape!r} is not one of {', '.join(geometry.SHAPES)}")
     points = (sweep_scalar if scalar else sweep_grid)(target, sweep, process, shape)
-    designs, refused = rank(points, process, shape)
+    designs, refused = rank(points, process, shape, target.l0)
     if not designs:
-        raise OptimizeError(f"no design of the grid reaches L0 = {target.l0 * 1e9:g} nH within d_out "
-                            f"{target.d_out_max:g} um under the conditions")
+        found = np.isfinite(points.d_in)
+        rule = int(np.count_nonzero(~allowed(process, points.w, points.s)))
+        kept = int(np.count_nonzero(np.isfinite(points.q)))
+        raise OptimizeError(
+            f"no design of the grid reaches L0 = {target.l0 * 1e9:g} nH within d_out {target.d_out_max:g} um: of "
+            f"{points.n.size} points, {rule} break the wide-line rule, {points.n.size - rule - int(found.sum())} "
+            f"have no d_in that reaches L0, {int(found.sum()) - kept} fail the conditions and {len(refused)} are "
+            f"refused by the generator")
     return Result(designs[0], designs[1:], int(points.evaluations.sum()), points.n.size, refused)

@@ -29,10 +29,18 @@ class _Counted:
         return ls
 
 
-def _bounds(l0, ls, dmin, dmax, accur):
-    """L at both ends, or None where the range is too short or L0 lies outside L(dmin) .. L(dmax)."""
+def _check(l0, dmin, dmax, accur):
     if not (math.isfinite(l0) and l0 > 0):
         raise ModelError(f"L0 = {l0} H must be positive")
+    if not (math.isfinite(accur) and accur > 0):
+        raise ModelError(f"ACCUR = {accur} um must be positive")
+    if not (np.all(np.isfinite(dmin)) and not np.any(np.isnan(dmax))):
+        raise ModelError("DMIN must be finite and DMAX a number")
+
+
+def _bounds(l0, ls, dmin, dmax, accur):
+    """L at both ends, or None where the range is too short or L0 lies outside L(dmin) .. L(dmax)."""
+    _check(l0, dmin, dmax, accur)
     if dmax < dmin + accur:
         return None
     low, high = ls(dmin), ls(dmax)
@@ -98,10 +106,9 @@ def bsa_search_grid(l0, inductance, dmin, dmax, accur=ACCUR_UM):
     arrays over the grid. A point leaves the search as soon as its bracket is closed or its bounds show no solution.
     Returns the d_in array (NaN where there is no solution) and the evaluations of L per point.
     """
-    if not (math.isfinite(l0) and l0 > 0):
-        raise ModelError(f"L0 = {l0} H must be positive")
     low = np.array(dmin, dtype=float)
     high = np.array(dmax, dtype=float)
+    _check(l0, low, high, accur)
     if low.shape != high.shape or low.ndim != 1:
         raise ValueError("dmin and dmax must be one-dimensional arrays of the same length")
     result = np.full(low.shape, np.nan)

@@ -29,11 +29,20 @@ def load_substrate(stack, path=SUBSTRATE_FILE):
     except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
         raise ModelError(f"{path}: cannot read the substrate assumption ({error})") from error
 
+    substrate, resistivity = read_substrate(table, str(path))
+    if abs(resistivity - stack.rho_sub_typ) > KIT_TOLERANCE * stack.rho_sub_typ:
+        raise ModelError(f"{path}: resistivity_ohm_m = {resistivity:g} differs from the kit's "
+                         f"RSBLK target of {stack.rho_sub_typ:g} ohm m")
+    return substrate
+
+
+def read_substrate(table, source):
+    """C_sub and G_sub of a substrate table, each checked against its derivation; also the table's resistivity."""
     values = {}
     for key in SUBSTRATE_KEYS:
         value = table.get(key)
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-            raise ModelError(f"{path}: {key} must be a positive number, reads {value!r}")
+            raise ModelError(f"{source}: {key} must be a positive number, reads {value!r}")
         values[key] = float(value)
 
     depth = values["depth_um"] * 1e-6
@@ -45,12 +54,9 @@ def load_substrate(stack, path=SUBSTRATE_FILE):
     }
     for key, (stated, expected) in derived.items():
         if abs(stated - expected) > DERIVED_TOLERANCE * expected:
-            raise ModelError(f"{path}: {key} = {stated * 1e-12:g} does not follow from its resistivity, "
+            raise ModelError(f"{source}: {key} = {stated * 1e-12:g} does not follow from its resistivity, "
                              f"permittivity and depth ({expected * 1e-12:g})")
-    if abs(values["resistivity_ohm_m"] - stack.rho_sub_typ) > KIT_TOLERANCE * stack.rho_sub_typ:
-        raise ModelError(f"{path}: resistivity_ohm_m = {values['resistivity_ohm_m']:g} differs from the kit's "
-                         f"RSBLK target of {stack.rho_sub_typ:g} ohm m")
-    return Substrate(c_sub=c_sub, g_sub=g_sub)
+    return Substrate(c_sub=c_sub, g_sub=g_sub), values["resistivity_ohm_m"]
 
 
 # SERIES BRANCH

@@ -8,7 +8,7 @@ is a square or octagonal spiral inductor on TopMetal2 with a TopMetal1 underpass
 
 | command | what it does |
 |---|---|
-| `make` | builds every layout and netlist from source into build/, with each spiral's own extracted netlist |
+| `make` | builds every layout and netlist from source into build/, with each spiral's own extracted netlist, and the tank spiral for specs/vco_core.toml (build/tank/tank.json) |
 | `make check` | runs pytest, the re-measure check, our wide-line check on every gallery cell and every signoff configuration |
 
 `make views` refreshes the committed schematics in cells/ and the spiral model in models/ from a fresh build.
@@ -22,6 +22,24 @@ script `dubtank` once the project is installed:
 It prints d_out, the drawn length l, the Yue model (Ls, Rs at f, Cs, Cox, CSi, RSi and Q) and the self-resonance
 f_srf, or JSON with `--json`. `--shape octagon` draws the octagon. Sizes are in um. doc/geometry.md defines the
 shapes and doc/spiral_model.md describes the model.
+
+## Optimiser
+
+`dubtank optimize` finds the spiral of highest Q for an inductance at a frequency within an outer diameter:
+
+    dubtank optimize --l0 2.5e-9 --f 2.45e9 --dout-max 250 --n 1:6:0.25 --w 2:30:1 --s 2:10:1 --shape square
+
+L0 is in H, f in Hz and sizes in um. Each of n, w and s is a range LO:HI:STEP, and n moves in quarter turns. For every
+point of the grid a binary search (binary-search paper, Section 4) finds the d_in at which Jenei's Ls reaches L0, and
+the design of highest Q is printed with four runners-up, or as JSON with `--json` (best, runners_up and the count of
+Ls evaluations). The self-resonance must lie at least `--srf-ratio` times f (3 unless set), and `--rs-max` and
+`--cs-max` add limits on Rs and Cs. On the kit's stack the TopMetal2 rules apply (w and s of at least 2 um, s of at least
+5 um beside w above 5 um, w of at most 30 um) and the generator must be able to draw the result. `--stack paper_example`
+selects the process of the paper's example (data/stacks/paper_example.toml), which brings only its own ranges.
+
+Jenei's Ls reads below the Greenhouse summation of the drawn segments, by a few percent for a square and by 7 to 24%
+for an octagon (doc/jenei_greenhouse.md), so an octagon sized for L0 is drawn with more inductance. The paper's
+example, the optimiser's speed and the first tank of the VCO are in doc/optimiser_study.md.
 
 ## Tools
 

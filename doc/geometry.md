@@ -56,10 +56,10 @@ It has 8n - 1 segments, numbered from E outwards: the even ones are the square's
 
 The cuts narrow the hole at its corners, so an octagon needs a larger d_in than the square of the same w and s. The
 generator measures the drawn trace's own spaces and refuses a hole with any space below s (the smallest is d_in =
-3.305 um for w = s = 2 um), and it refuses a hole where the via pad reaches the first cut (d_in below about 30.05 um at
-w = 30 um). Because the cuts are snapped, the second limit steps back and forth at its edge for many w (at w = 5 um,
-s = 2 um, d_in = 4.585 um is drawn, 4.59 um refused and 4.595 um drawn). A search over d_in must step past such a
-point.
+3.305 um for w = s = 2 um), and it refuses a hole where the via pad reaches the first cut (d_in below about 30.05 um
+at w = 30 um). Because the cuts are snapped, the second limit steps back and forth at its edge for many w (at w = 5
+um, s = 2 um, d_in = 4.585 um is drawn, 4.59 um refused and 4.595 um drawn). The optimiser drops a design that the
+generator refuses, and the next design of the grid takes its place.
 
 The re-measure check reads an octagon as one TopMetal2 polygon whose outline runs from the lead's cut at the IND edge
 to E and back. Each segment is a pair of antiparallel outline edges, so w is the distance between their lines, s the
@@ -67,6 +67,18 @@ distance to the segment eight further out and d_in the distance between segments
 its drawn width and space. No size fixes where the cuts and E lie, so the length of every centreline segment is
 compared with the request's as well. A spiral that winds to the right fails for both shapes, because the mutual
 inductance of two tank spirals is signed by the winding.
+
+## Length for the search
+
+The search for d_in needs the length as a continuous function of d_in from 0, so it uses the drawing without the grid
+(src/dubtank/inductor/geometry.py, formula_length_um). For the square this is the sum of l_k above, exactly the drawn
+length. For the octagon it is the square's length less the pad's offset along segment 0 and less (2 - sqrt 2) times
+the sum of the cuts, each cut taken unsnapped and (2 - sqrt 2)(w + s) larger than the one a turn further in, which
+puts the diagonals one pitch apart. A scan of 55,251 allowed octagons from n = 1 to 6 with w from 2 to 5 um found the
+formula length within 2.3e-4 of the drawn length, the largest at n = 6, w = 2 um, s = 5 um and a small d_in, because
+the snapped diagonal pitch adds up turn by turn. tests/test_optimize.py holds 3e-4. An octagon whose drawn Ls falls
+below L0 in this way is refused by the optimiser. d_out - d_in, the underpass crossings and the lead lengths follow
+from n, w and s alone and equal the drawing's exactly (tests/test_optimize.py).
 
 ## Recognition layers
 

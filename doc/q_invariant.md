@@ -13,8 +13,8 @@ Every Q and every self-resonance must lie within 5% of the closed form. tests/te
 and fails on a miss that signoff/pending does not list.
 
 The check covers the closed-form Q and self-resonance, the netlist writer and the inductor2 model library. Both sides
-take Ls, Rs and the shunt values from the same Yue model, so a wrong value there passes it. Ls is held by the Jenei
-against Greenhouse invariant (invariant:jenei_within_10pct_of_greenhouse) and the element values by tests/test_yue.py.
+take Ls, Rs and the shunt values from the same Yue model, so a wrong value there passes it. Ls is compared with the
+Greenhouse summation of the drawn segments in doc/jenei_greenhouse.md, and the element values by tests/test_yue.py.
 
 The grid holds 6 geometries of each shape (square and octagon) at 27 and 85 C with rtm2 = 1, and Q is taken at 0.1,
 0.3, 0.5 and 0.7 of each spiral's own self-resonance. The figures were made with ngspice-45, one run per temperature

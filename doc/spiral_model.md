@@ -119,6 +119,10 @@ frequency found for the grid of doc/q_invariant.md and for spiral_sq_typ and spi
   compares Q below the self-resonance and the self-resonance itself with the closed form. tests/test_q_invariant.py
   runs the same grid and holds every miss to a row in signoff/pending. doc/q_invariant.md holds its figures, where
   the two agree to the rounding of the netlist's values, within 1e-6 relative.
+- benches/jenei_greenhouse.py compares Jenei's Ls with the Greenhouse summation of the drawn segments
+  (src/dubtank/inductor/greenhouse.py) for twelve geometries of each shape, and tests/test_jenei_greenhouse.py holds
+  every point outside 10% to a row in signoff/pending. doc/jenei_greenhouse.md holds the figures. Jenei reads low for
+  every point, by up to 10.5% for the squares and by 6.7 to 23.8% for the octagons.
 - tests/test_jenei.py and tests/test_yue.py compare Ls, Rs, Cs, Cox, CSi and RSi with hand calculations at one
   geometry, and the paper's Q formula with the Q of the model's impedance. tests/test_subckt.py runs the model text
   that the generator writes in ngspice at three temperatures and rtm2 values against the closed form, for the typical
