@@ -4,8 +4,8 @@
 The optimiser runs the binary search of the binary-search paper (Section 4) for d_in at every n, w and s of a grid and
 keeps the design of highest Q that meets the conditions. This note reproduces the paper's example, records the speed
 of the vectorised sweep and of Jenei's expression, and gives the first tank of the VCO. Nothing here gates CI. The
-figures come from one run of the command below (commit 0d0478c (with uncommitted changes), 2026-12-25, 8 cores, Python
-3.11.7), and the timings are the best of 3 in one process.
+figures come from one run of the command below (commit 1eeafe0 (clean), 2026-12-25, 8 cores, Python 3.11.7), and the
+timings are the best of 3 in one process.
 
     python3 benches/optimiser_study.py --out doc/optimiser_study.md
 
@@ -21,10 +21,10 @@ in 1 um steps. Our Ls uses the drawn length of our square spiral, where the pape
 |---|---|---|---|---|---|---|---|---|---|---|
 | w = 15 um, s = 5 um | genetic algorithm | - | 15 | 5 | - | 300 | 8 | - | 5.24 | - |
 | w = 15 um, s = 5 um | paper's BSA | - | 15 | 5 | - | 301 | 8 | - | 5.21 | 14 ms |
-| w = 15 um, s = 5 um | ours | 4 | 15 | 5 | 219.220 | 389.220 | 8.006 | 8.301 | 4.95 | 0.7 ms |
+| w = 15 um, s = 5 um | ours | 4 | 15 | 5 | 219.220 | 389.220 | 8.006 | 8.301 | 4.95 | 0.8 ms |
 | n, w and s free | genetic algorithm | 4 | 12.2 | 3.2 | - | 344.7 | 8 | - | 5.8 | - |
 | n, w and s free | paper's BSA | 4 | 13 | 3 | - | 343.3 | 8 | - | 6 | 7 s |
-| n, w and s free | ours | 5 | 10 | 1 | 145.440 | 264.440 | 8.026 | 8.484 | 5.9 | 8.8 ms |
+| n, w and s free | ours | 5 | 10 | 1 | 145.440 | 264.440 | 8.026 | 8.484 | 5.9 | 10.9 ms |
 
 With n, w and s free, our Q of 5.9 is -1.7% from the paper's 6, at 5 turns of 10 um with 1 um spaces in 264.4 um. With
 w and s fixed, our best d_out is 389.2 um against the paper's 301 um, and our Q is -4.9% from its 5.21. In our drawing
@@ -38,18 +38,18 @@ um) has 7.521 nH by Jenei and 7.811 nH by Greenhouse, with Q = 5.66.
 
 | run | grid points | evaluations of Ls | vectorised (ms) | scalar loop (ms) | ratio |
 |---|---|---|---|---|---|
-| w = 15 um, s = 5 um | 77 | 224 | 0.7 | 1.9 | 3 |
-| n, w and s free | 30800 | 91114 | 8.8 | 701.8 | 80 |
+| w = 15 um, s = 5 um | 77 | 224 | 0.8 | 2.8 | 4 |
+| n, w and s free | 30800 | 91114 | 10.9 | 1050.8 | 97 |
 
 Both sweeps give the same design, and tests/test_optimize.py checks that they agree at every grid point. The count of
 evaluations is the gate (at most 11 per search and one more at the drawn d_in), and the times gate nothing.
 
 | shape | n | w (um) | s (um) | d_in (um) | Jenei from l (us) | Jenei with the drawn length (us) | Greenhouse (us) | Greenhouse / Jenei from l |
 |---|---|---|---|---|---|---|---|---|
-| square | 2 | 10 | 5 | 100 | 0.6 | 4.2 | 305 | 537 |
-| square | 6 | 5 | 5 | 50 | 0.5 | 7.1 | 371 | 682 |
-| octagon | 2 | 10 | 5 | 100 | 0.5 | 69.6 | 424 | 801 |
-| octagon | 6 | 5 | 5 | 50 | 0.5 | 95.4 | 638 | 1188 |
+| square | 2 | 10 | 5 | 100 | 0.6 | 4.3 | 319 | 526 |
+| square | 6 | 5 | 5 | 50 | 0.6 | 7.6 | 406 | 686 |
+| octagon | 2 | 10 | 5 | 100 | 0.6 | 74.8 | 474 | 824 |
+| octagon | 6 | 5 | 5 | 50 | 0.7 | 102.5 | 833 | 1274 |
 
 Jenei from l is the expression alone, as the search evaluates it. With the drawn length it also walks the drawing,
 which for the octagon costs more than the expression. Greenhouse sums every pair of segments in numpy.
