@@ -7,6 +7,7 @@ from pathlib import Path
 from dubtank.inductor import geometry, greenhouse, jenei
 from dubtank.inductor.geometry import Spiral
 from dubtank.layout.spiral import check_request
+from dubtank.pending import judge as pending_problems
 from dubtank.pending import read_pending
 from dubtank.stack import load_stack
 
@@ -72,19 +73,7 @@ def misses(points):
 
 
 def judge(points, pending):
-    """Problems with the pending list: a miss without a row, or a row for a point that passes or is not in the grid."""
-    missed = misses(points)
-    known = {point.key for point in points}
-    problems = [f"{key} is not listed in signoff/pending: {figure}"
-                for key, figure in missed.items() if key not in pending]
-    for key in pending:
-        if not key.startswith(f"{CHECK}:"):
-            continue
-        if key not in known:
-            problems.append(f"{key} is listed in signoff/pending but is not in the grid")
-        elif key not in missed:
-            problems.append(f"{key} is listed in signoff/pending but now passes")
-    return problems
+    return pending_problems(misses(points), {point.key for point in points}, pending, (CHECK,))
 
 
 def pending_rows(points):

@@ -11,6 +11,7 @@ from dubtank.inductor.geometry import Spiral
 from dubtank.inductor.resonance import q_at, self_resonance
 from dubtank.inductor.yue import load_substrate, spiral_model
 from dubtank.layout.spiral import check_request
+from dubtank.pending import judge as pending_problems
 from dubtank.pending import read_pending
 from dubtank.sim import SimError, read_figures, run_deck
 from dubtank.stack import load_stack
@@ -249,19 +250,8 @@ def misses(resonances, points):
 
 
 def judge(resonances, points, pending):
-    """Problems with the pending list: a miss without a row, or a row for an item that passes or is not in the grid."""
-    missed = misses(resonances, points)
-    known = {item.key for item in list(points) + list(resonances)}
-    problems = [f"{key} is not listed in signoff/pending: {figure}"
-                for key, figure in missed.items() if key not in pending]
-    for key in pending:
-        if not key.startswith((f"{Q_CHECK}:", f"{SRF_CHECK}:")):
-            continue
-        if key not in known:
-            problems.append(f"{key} is listed in signoff/pending but is not in the grid")
-        elif key not in missed:
-            problems.append(f"{key} is listed in signoff/pending but now passes")
-    return problems
+    items = list(points) + list(resonances)
+    return pending_problems(misses(resonances, points), {item.key for item in items}, pending, (Q_CHECK, SRF_CHECK))
 
 
 # REPORT

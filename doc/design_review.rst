@@ -391,7 +391,7 @@ Every cell passed DRC and our wide-line check.
        taken there. ``tests/test_optimize.py`` compares that with the self-resonance of every design of a grid whose
        self-resonances lie on both sides of the bound.
 
-An independent review of the octagon, the Q invariant and the wide-line check, by a helper that had no part in them,
+An independent review of the octagon, the Q invariant and the wide-line check, run apart from their writing,
 ran its cases in a copy of commit 634c9fd. It found W7 to W10. Its probes drew 1494 random allowed octagons through
 the kit's DRC (all passed) and 3000 shapes merged onto each kind of spiral (none accepted by the re-measure check).
 
@@ -439,8 +439,8 @@ the kit's DRC (all passed) and 3000 shapes merged onto each kind of spiral (none
 Findings of the optimiser's build
 ---------------------------------
 
-These cases were found while Greenhouse, the searches and the optimiser were built. G3 and G4 came from the helper
-that wrote the Greenhouse code, which ran its own probes.
+These cases were found while Greenhouse, the searches and the optimiser were built. G3 and G4 came from the probes
+that were run with the Greenhouse code.
 
 .. list-table::
    :header-rows: 1
@@ -454,7 +454,7 @@ that wrote the Greenhouse code, which ran its own probes.
    * - G1
      - Jenei's Ls with the drawn length reads below Greenhouse for every geometry of the grid, by 0.85 to 10.5% for
        squares and 6.7 to 23.8% for octagons. The optimiser sizes an octagon by Jenei, so the first tank's octagon is
-       drawn with 20.9% more inductance than L0 by Greenhouse. The helper found Greenhouse within 0.2 to 5.5% of
+       drawn with 20.9% more inductance than L0 by Greenhouse. A probe found Greenhouse within 0.2 to 5.5% of
        Mohan's modified Wheeler expression for both shapes at n = 2 and 6.
      - medium
      - None in this change. Each point outside 10% is a row of ``signoff/pending``, and
@@ -470,7 +470,7 @@ that wrote the Greenhouse code, which ran its own probes.
        ours.
      - doc/optimiser_study.md (not gated).
    * - G3
-     - The collinear limit of the parallel-filament primitive, as first written for the helper, was ``x ln(2|x|) - |x|``.
+     - The collinear limit of the parallel-filament primitive, as first specified, was ``x ln(2|x|) - |x|``.
        H is even in x, so two collinear filaments with the first before the second got the wrong sign.
      - medium
      - The code takes ``|x| ln(2|x|) - |x|``.
@@ -488,7 +488,7 @@ that wrote the Greenhouse code, which ran its own probes.
      - The rule uses ``np.logical_not``.
      - ``tests/test_optimize.py`` (the vectorised and scalar sweeps agree at every point of the kit's grid).
 
-An independent review of the searches and the optimiser, by a helper that had no part in them, read the code and ran
+An independent review of the searches and the optimiser, run apart from their writing, read the code and ran
 probes and 20 planted bugs in a copy. It compared the two sweeps at 54 cases, ran 20,000 random searches (each 2 or
 11 evaluations) and 7,030 self-resonance bounds against the self-resonance, and found no wrong best design. It found
 O1 to O9.

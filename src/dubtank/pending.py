@@ -24,3 +24,21 @@ def read_pending(path=PENDING):
             raise PendingError(f"{path}:{number}: {fields[0]} is listed twice")
         rows[fields[0]] = fields[1].strip()
     return rows
+
+
+def judge(missed, known, pending, checks):
+    """Problems with the pending list for an invariant's grid.
+
+    missed maps the key of every miss to its figure, known holds every key of the grid and checks the key prefixes
+    that the grid owns. A miss without a row is a problem, and so is a row for a key that passes or is not in the grid.
+    """
+    problems = [f"{key} is not listed in signoff/pending: {figure}"
+                for key, figure in missed.items() if key not in pending]
+    for key in pending:
+        if not key.startswith(tuple(f"{check}:" for check in checks)):
+            continue
+        if key not in known:
+            problems.append(f"{key} is listed in signoff/pending but is not in the grid")
+        elif key not in missed:
+            problems.append(f"{key} is listed in signoff/pending but now passes")
+    return problems
