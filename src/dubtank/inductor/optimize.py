@@ -301,11 +301,11 @@ def sweep_grid(target, sweep, process, shape):
     dmax = d_max(process, target, n, w, s)
     dmax = np.where(allowed(process, w, s), dmax, -np.inf)
 
-    def inductance(index, d_in):
+    def ls_at(index, d_in):
         length = geometry.formula_length_um(shape, n[index], w[index], s[index], d_in)
         return jenei_ls_array(n[index], w[index], s[index], length, process.thickness)
 
-    found, evaluations = bsa_search_grid(target.l0, inductance, np.full(n.shape, DMIN_UM), dmax, ACCUR_UM)
+    found, evaluations = bsa_search_grid(target.l0, ls_at, np.full(n.shape, DMIN_UM), dmax, ACCUR_UM)
     d_in = np.full(n.shape, np.nan)
     ls = np.full(n.shape, np.nan)
     q = np.full(n.shape, np.nan)
@@ -313,7 +313,7 @@ def sweep_grid(target, sweep, process, shape):
     if index.size:
         drawn = snap_up(found[index])
         d_in[index] = drawn
-        ls[index] = inductance(index, drawn)
+        ls[index] = ls_at(index, drawn)
         evaluations[index] += 1
         args = (process, shape, n[index], w[index], s[index], drawn)
         at_f = figures(*args, target.f, ls[index])
@@ -339,15 +339,15 @@ def sweep_scalar(target, sweep, process, shape):
             continue
         dmax = float(d_max(process, target, n, w, s))
 
-        def inductance(d_in):
+        def ls_at(d_in):
             return jenei_ls(n, w, s, geometry.formula_length_um(shape, n, w, s, d_in), process.thickness)
 
-        result = bsa_search(target.l0, inductance, DMIN_UM, dmax, ACCUR_UM)
+        result = bsa_search(target.l0, ls_at, DMIN_UM, dmax, ACCUR_UM)
         evaluations[index] = result.evaluations
         if result.d_in is None:
             continue
         drawn = math.ceil(round(result.d_in / GRID_UM, 6)) * GRID_UM
-        ls = inductance(drawn)
+        ls = ls_at(drawn)
         evaluations[index] += 1
         d_in_all[index], ls_all[index] = drawn, ls
 

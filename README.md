@@ -30,11 +30,13 @@ shapes and doc/spiral_model.md describes the model.
     dubtank optimize --l0 2.5e-9 --f 2.45e9 --dout-max 250 --n 1:6:0.25 --w 2:30:1 --s 2:10:1 --shape square
 
 L0 is in H, f in Hz and sizes in um. Each of n, w and s is a range LO:HI:STEP, and n moves in quarter turns. For every
-point of the grid a binary search (binary-search paper, Section 4) finds the d_in at which Jenei's Ls reaches L0, and
-the design of highest Q is printed with four runners-up, or as JSON with `--json` (best, runners_up and the count of
-Ls evaluations). The self-resonance must lie at least `--srf-ratio` times f (3 unless set), and `--rs-max` and
-`--cs-max` add limits on Rs and Cs. On the kit's stack the TopMetal2 rules apply (w and s of at least 2 um, s of at least
-5 um beside w above 5 um, w of at most 30 um) and the generator must be able to draw the result. `--stack paper_example`
+point of the grid a binary search (binary-search paper, Section 4) from 0 to 500 um finds the d_in at which Jenei's Ls
+reaches L0. It returns the upper end of its last 1 um bracket, where the paper's last midpoint can lie up to 1 um
+below the root, and the answer is rounded up to the 5 nm grid. The design of highest Q is printed with four
+runners-up, or as JSON with `--json` (best, runners_up and the count of Ls evaluations). The self-resonance must lie
+at least `--srf-ratio` times f (3 unless set), and `--rs-max` and `--cs-max` add limits on Rs and Cs. On the kit's
+stack the TopMetal2 rules apply (w and s of at least 2 um, s of at least 5 um beside w above 5 um, w of at most 30
+um), d_out is at most 380 um (GFil.i) and the generator must be able to draw the result. `--stack paper_example`
 selects the process of the paper's example (data/stacks/paper_example.toml), which brings only its own ranges.
 
 Jenei's Ls reads below the Greenhouse summation of the drawn segments, by a few percent for a square and by 7 to 24%
