@@ -554,7 +554,8 @@ O1 to O9.
        the wide-line edge moved to 5.5 um, the scalar loop's GFil.i and Rs branches removed, and the command's
        --rs-max, --cs-max and --srf-ratio dropped.
      - medium
-     - Tests added for each.
+     - Tests added for each. The GFil.i branches were later removed from both sweeps, since DMAX already holds
+       d_out within 380 um.
      - ``tests/test_optimize.py`` (every solved point at or above L0, an outer limit off the grid, a limit of
        1000 um, the rule's edge, both sweeps with every condition set) and ``tests/test_cli.py`` (the conditions
        reach the optimiser).

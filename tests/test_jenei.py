@@ -1,9 +1,10 @@
 import math
 
+import numpy as np
 import pytest
 
 from dubtank.inductor.geometry import Spiral, length_um
-from dubtank.inductor.jenei import ModelError, d_plus_um, inductance, jenei_ls
+from dubtank.inductor.jenei import ModelError, d_plus_um, inductance, jenei_ls, jenei_ls_array
 from dubtank.layout.spiral import SpiralRuleError, check_request
 
 T_TM2 = 3e-6
@@ -41,6 +42,23 @@ def test_mean_distance_of_coupled_segments(n, pitches):
 def test_thicker_metal_lowers_ls():
     spiral = Spiral("square", n=3, w=10, s=5, d_in=80)
     assert inductance(spiral, 2e-6) > inductance(spiral, T_TM2) > inductance(spiral, 4e-6)
+
+
+# ARRAYS
+
+def test_array_form_equals_scalar_form():
+    # Quarter turns from n = 1, where M+ drops out, with unequal sizes and lengths
+    rng = np.random.default_rng(7)
+    n = rng.integers(4, 81, 400) / 4
+    n[:10] = 1
+    w, s, length = rng.uniform(1, 30, 400), rng.uniform(1, 10, 400), rng.uniform(20, 9000, 400)
+    expected = [jenei_ls(*values, T_TM2) for values in zip(n, w, s, length)]
+    assert jenei_ls_array(n, w, s, length, T_TM2) == pytest.approx(expected, rel=1e-12, abs=0)
+
+
+def test_array_form_non_finite_fails():
+    with pytest.raises(ModelError, match="Jenei's Ls is"):
+        jenei_ls_array([2, 2], [10, 10], [5, 5], [1000, np.inf], T_TM2)
 
 
 # ERRORS

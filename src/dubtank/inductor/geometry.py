@@ -275,6 +275,16 @@ def octagon_problems(spiral):
 # The search runs on the formula, with d_in continuous from 0 and sizes in um on numpy arrays or floats. Its length is
 # the drawing's without the grid: exact for the square and within the snapping of the cuts for the octagon.
 
+def formula_sides(n):
+    """The square spiral's sides, 4n, as integers."""
+    return np.rint(np.asarray(n) * 4).astype(int)
+
+
+def _plain(value):
+    """A float for scalar input, the array otherwise."""
+    return value[()] if isinstance(value, np.ndarray) else value
+
+
 def _floor_half_sum(sides):
     """Sum of floor(k / 2) for k below sides."""
     half = sides // 2
@@ -293,7 +303,7 @@ def formula_length_um(shape, n, w, s, d_in):
     """Length of the turns in um as a continuous function of d_in, from the inner end to the outer corner."""
     if shape not in SHAPES:
         raise GeometryError(f"shape {shape!r} is not one of {', '.join(SHAPES)}")
-    sides = np.rint(np.asarray(n) * 4).astype(int)
+    sides = formula_sides(n)
     pitch = np.asarray(w) + s
     d = np.asarray(d_in) + w
     length = sides * d + pitch * _floor_half_sum(sides)
@@ -301,21 +311,21 @@ def formula_length_um(shape, n, w, s, d_in):
         first_cut = (d - pitch / 2) / (2 + math.sqrt(2))
         start = np.maximum(0, w + first_cut - np.asarray(w) / math.sqrt(2))
         length = length - start - (2 - math.sqrt(2)) * (_cut_sum(sides, d, pitch) - first_cut)
-    return length[()] if isinstance(length, np.ndarray) else length
+    return _plain(length)
 
 
 def formula_outer_um(n, w, s):
     """d_out - d_in in um, the same for both shapes."""
-    sides = np.rint(np.asarray(n) * 4).astype(int)
+    sides = formula_sides(n)
     pitch = np.asarray(w) + s
     right, up, left, down = ((sides + 3 - k) // 4 for k in range(4))  # sides run right, up, left, down in turn
     steps = np.maximum(right - 1 + left, up - 1 + down)
     outer = 2 * np.asarray(w) + pitch * steps
-    return outer[()] if isinstance(outer, np.ndarray) else outer
+    return _plain(outer)
 
 
 def formula_crossings(n):
     """Turns that the underpass crosses: the sides that run right after the first."""
-    sides = np.rint(np.asarray(n) * 4).astype(int)
+    sides = formula_sides(n)
     crossings = (sides + 3) // 4 - 1
-    return crossings[()] if isinstance(crossings, np.ndarray) else crossings
+    return _plain(crossings)

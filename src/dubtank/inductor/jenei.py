@@ -54,11 +54,12 @@ def jenei_ls_array(n, w, s, length_um, thickness):
     coupled = n > 1
     denominator = np.where(coupled, 3 * (2 * n - whole - 1), 1.0)
     d_plus = np.where(coupled, (w + s) * (3 * n - 2 * whole - 1) * (whole + 1) / denominator, 1.0)
-    ratio = l / (4 * n * d_plus * 1e-6)
-    bracket = np.arcsinh(ratio) - np.sqrt(1 + 1 / ratio ** 2) + 1 / ratio
-    m_plus = np.where(coupled, scale * (n - 1) * bracket, 0.0)
-
-    ls = l_self + m_minus + m_plus
+    # A non-finite input is reported below rather than warned about here
+    with np.errstate(invalid="ignore", divide="ignore", over="ignore"):
+        ratio = l / (4 * n * d_plus * 1e-6)
+        bracket = np.arcsinh(ratio) - np.sqrt(1 + 1 / ratio ** 2) + 1 / ratio
+        m_plus = np.where(coupled, scale * (n - 1) * bracket, 0.0)
+        ls = l_self + m_minus + m_plus
     if not np.all(np.isfinite(ls)):
         index = np.flatnonzero(~np.isfinite(ls))[0]
         raise ModelError(f"Jenei's Ls is {ls.flat[index]} for n = {n.flat[index]:g}, w = {w.flat[index]:g} um, "

@@ -10,7 +10,7 @@ from dubtank.inductor.geometry import GRID_NM, GeometryError, Spiral
 from dubtank.inductor.jenei import ModelError, inductance, jenei_ls, jenei_ls_array
 from dubtank.inductor.resonance import F_SCAN_LOW, F_SEARCH_LIMIT
 from dubtank.inductor.search import ACCUR_UM, DMAX_UM, DMIN_UM, bsa_search, bsa_search_grid
-from dubtank.inductor.yue import closed_form_q, load_substrate, read_substrate, skin_resistance
+from dubtank.inductor.yue import closed_form_q, load_substrate, positive_number, read_substrate, skin_resistance
 from dubtank.kit import drc_rule
 from dubtank.layout.spiral import MARGIN_NM, SpiralRuleError, check_request, formula_lead_lengths_um
 from dubtank.stack import EPSILON_0, T_NOMINAL_C, load_stack
@@ -98,8 +98,7 @@ def read_stack_file(path):
             raise OptimizeError(f"{path}: section [{group}] is missing")
         for key in keys:
             value = section.get(key)
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
-                    or value <= 0:
+            if not positive_number(value):
                 raise OptimizeError(f"{path}: {group}.{key} must be a positive number, reads {value!r}")
             values[key] = float(value)
 
@@ -261,7 +260,7 @@ def snap_up(d_in):
     return np.ceil(np.round(d_in / GRID_UM, 6)) * GRID_UM
 
 
-def keep(process, target, figures_at_f, figures_at_srf, n, w, s, d_in):
+def keep(process, target, figures_at_f, figures_at_srf, s, d_in):
     """Conditions on the found designs, each True where the design stays."""
     rs, cs, q = figures_at_f
     for name, values in (("Rs", rs), ("Q", q), ("Q at the self-resonance bound", figures_at_srf[2])):
@@ -275,7 +274,6 @@ def keep(process, target, figures_at_f, figures_at_srf, n, w, s, d_in):
         ok &= cs <= target.cs_max
     if process.kit:
         ok &= d_in >= s - 1e-9
-        ok &= d_in + geometry.formula_outer_um(n, w, s) <= process.turns_max + 1e-9
     return ok
 
 
@@ -318,7 +316,7 @@ def sweep_grid(target, sweep, process, shape):
         args = (process, shape, n[index], w[index], s[index], drawn)
         at_f = figures(*args, target.f, ls[index])
         at_srf = figures(*args, target.srf_ratio * target.f, ls[index])
-        stays = keep(process, target, at_f, at_srf, n[index], w[index], s[index], drawn)
+        stays = keep(process, target, at_f, at_srf, s[index], drawn)
         q[index[stays]] = at_f[2][stays]
     return Points(n, w, s, d_in, ls, q, evaluations)
 
@@ -361,8 +359,7 @@ def sweep_scalar(target, sweep, process, shape):
             continue
         if target.cs_max is not None and at_f[1] > target.cs_max:
             continue
-        if process.kit and (drawn < s - 1e-9 or drawn + geometry.formula_outer_um(n, w, s)
-                            > process.turns_max + 1e-9):
+        if process.kit and drawn < s - 1e-9:
             continue
         q_all[index] = at_f[2]
     return Points(n_all, w_all, s_all, d_in_all, ls_all, q_all, evaluations)

@@ -36,12 +36,17 @@ def load_substrate(stack, path=SUBSTRATE_FILE):
     return substrate
 
 
+def positive_number(value):
+    """True for a finite number above zero, and not for a bool or a string."""
+    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value) and value > 0
+
+
 def read_substrate(table, source):
     """C_sub and G_sub of a substrate table, each checked against its derivation; also the table's resistivity."""
     values = {}
     for key in SUBSTRATE_KEYS:
         value = table.get(key)
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        if not positive_number(value):
             raise ModelError(f"{source}: {key} must be a positive number, reads {value!r}")
         values[key] = float(value)
 

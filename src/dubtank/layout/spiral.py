@@ -188,7 +188,7 @@ def lead_lengths_um(spiral):
 
 def formula_lead_lengths_um(n, w, s):
     """lead_lengths_um from n, w and s alone, on numpy arrays too: the underpass also spans the turns below the pad."""
-    sides = np.rint(np.asarray(n) * 4).astype(int)
+    sides = geometry.formula_sides(n)
     reach = (MARGIN_NM + STUB_NM) / 1000 + np.asarray(w) / 2
     return reach, reach + (sides // 4) * (np.asarray(w) + s)
 

@@ -1,10 +1,10 @@
-import math
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from dubtank.inductor.geometry import SHAPES
 from dubtank.inductor.optimize import Range, Sweep, Target
+from dubtank.inductor.yue import positive_number
 
 SPEC_FILE = Path(__file__).resolve().parents[3] / "specs" / "vco_core.toml"
 TANK_NUMBERS = {"l0_h": "l0", "f_hz": "f", "d_out_max_um": "d_out_max", "srf_ratio": "srf_ratio"}
@@ -23,7 +23,7 @@ class TankTarget:
 
 
 def _positive(path, key, value):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+    if not positive_number(value):
         raise SpecError(f"{path}: tank.{key} must be a positive number, reads {value!r}")
     return float(value)
 
