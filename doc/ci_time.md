@@ -19,6 +19,7 @@ that may have only 2 cores, so `make check` must stay under about 100 CPU minute
 | `.ci/run` on a clean clone of commit 02ea716, empty HOME, with Greenhouse, the searches and the optimiser | 8 | 36.5 s | 91.8 s + 12.5 s |
 | `taskset -c 0,1 make check` in the same clone, after `rm -rf build` | 2 | 54.4 s | 78.0 s + 10.7 s |
 | `.ci/run` on a clean clone of commit b31afca, empty HOME | 8 | 34.2 s | 89.8 s + 11.3 s |
+| `.ci/run` on a clean clone of commit a0def1b, empty HOME | 8 | 40.7 s | 103.7 s + 12.6 s |
 
 The runs were made on 2026-12-25 on the development machine. Most of the time is signoff's DRC and LVS of the six
 gallery spirals and the re-runs under the planted faults. The only bench so far, spiral_ac, is one AC point per corner
