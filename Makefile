@@ -1,13 +1,29 @@
 export PDK := ihp-sg13g2
+
+# PYTHON ENVIRONMENT
+# Every target runs in build/venv. PYTHONPATH stays relative, so that signoff's copy of the tree under a planted fault
+# imports its own patched src and not the editable install of this one.
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PYTHONPATH := src
 
-PYTHON ?= python3
-
-.PHONY: all gallery extract tank views test remeasure wideline signoff check study clean
+.PHONY: all venv gallery extract tank views test remeasure wideline signoff check study clean
 
 all: extract tank
 
-gallery:
+# The environment is rebuilt whenever pyproject.toml differs from the copy kept inside it
+venv:
+	@cmp -s pyproject.toml $(VENV)/pyproject.toml || { \
+	    base=$$(for candidate in $$(which -a python3.11); do \
+	        $$candidate -c 'import venv, ensurepip' 2>/dev/null && { echo $$candidate; break; }; done); \
+	    [ -n "$$base" ] || { echo "make: no Python 3.11 with venv and ensurepip (Debian: python3.11-venv)"; exit 1; }; \
+	    echo "make: $(VENV) from $$base"; \
+	    rm -rf $(VENV) && $$base -m venv $(VENV) && \
+	    $(PYTHON) -m pip install -q --disable-pip-version-check -e '.[test]' && \
+	    cp pyproject.toml $(VENV)/pyproject.toml; }
+
+gallery: venv
 	$(PYTHON) -m dubtank.gallery build --out build
 	$(PYTHON) -m dubtank.inductor.subckt --out build/models/inductor2.spice
 
@@ -16,7 +32,7 @@ extract: gallery
 	$(PYTHON) -m dubtank.gallery extract --out build
 
 # The tank spiral for specs/vco_core.toml, by the optimiser on the kit's stack
-tank:
+tank: venv
 	$(PYTHON) -m dubtank.vco.tank --out build/tank
 
 # Refresh the committed schematics and the spiral model from a fresh build
@@ -24,7 +40,7 @@ views: gallery
 	cp build/cells/spiral_*.spice cells/
 	cp build/models/inductor2.spice models/
 
-test:
+test: venv
 	$(PYTHON) -m pytest
 
 remeasure: gallery
@@ -41,7 +57,7 @@ signoff: extract
 check: test remeasure wideline signoff
 
 # The generated notes of doc/; the optimiser study gates nothing
-study:
+study: venv
 	$(PYTHON) benches/optimiser_study.py --out doc/optimiser_study.md
 	$(PYTHON) benches/jenei_greenhouse.py --out doc/jenei_greenhouse.md
 
