@@ -33,13 +33,13 @@ def test_correct_spiral_passes(tmp_path, spiral):
 
 
 def test_missing_vias_open(tmp_path):
-    cell = spiral_cell(TYPICAL, "novia")
+    cell = spiral_cell(TYPICAL, "novia").cell
     cell.filter([LAYERS["TopVia2"]], remove=True)
     assert check_connectivity(write(cell, tmp_path / "novia.gds")) == ["open between LA and LB"]
 
 
 def test_cut_underpass_open(tmp_path):
-    cell = spiral_cell(TYPICAL, "cut")
+    cell = spiral_cell(TYPICAL, "cut").cell
     number, datatype = LAYERS["TopMetal1"]
     underpass = [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == (number, datatype)]
     cell.remove(*underpass)
@@ -50,7 +50,7 @@ def test_cut_underpass_open(tmp_path):
 
 
 def test_underpass_wired_to_outer_lead_short(tmp_path):
-    cell = spiral_cell(TYPICAL, "bypass")
+    cell = spiral_cell(TYPICAL, "bypass").cell
     x0, y0, x1, y1 = ind_box_nm(TYPICAL)
     lead = 100000  # left edge of the outer lead
 
@@ -64,7 +64,7 @@ def test_underpass_wired_to_outer_lead_short(tmp_path):
 
 
 def test_underpass_tied_to_ground_fails(tmp_path):
-    cell = spiral_cell(TYPICAL, "grounded")
+    cell = spiral_cell(TYPICAL, "grounded").cell
     x0, y0, _, _ = ind_box_nm(TYPICAL)
     tie = x0 - TIE_GAP_NM - TIE_WIDTH_NM
     left = tie - 2000
@@ -81,14 +81,14 @@ def test_underpass_tied_to_ground_fails(tmp_path):
 
 
 def test_stray_turn_metal_fails(tmp_path):
-    cell = spiral_cell(TYPICAL, "stray")
+    cell = spiral_cell(TYPICAL, "stray").cell
     box(cell, "TopMetal2", 30000, 40000, 35000, 45000)
     assert check_connectivity(write(cell, tmp_path / "stray.gds")) == [
         "stray TopMetal2 inside the IND area at (32.5, 42.5) um"]
 
 
 def test_via_at_crossing_fails(tmp_path):
-    cell = spiral_cell(TYPICAL, "crossing")
+    cell = spiral_cell(TYPICAL, "crossing").cell
     box(cell, "TopVia2", 4000, -11000, 4900, -10100)
     problems = check_connectivity(write(cell, tmp_path / "crossing.gds"))
     assert len(problems) == 1
@@ -97,7 +97,7 @@ def test_via_at_crossing_fails(tmp_path):
 
 
 def test_missing_port_label_refused(tmp_path):
-    cell = spiral_cell(TYPICAL, "nolabel")
+    cell = spiral_cell(TYPICAL, "nolabel").cell
     cell.remove(*[label for label in cell.labels if label.text == "LB" and label.layer == LAYERS["TopMetal1"][0]])
     with pytest.raises(ConnectError, match="no LB label"):
         check_connectivity(write(cell, tmp_path / "nolabel.gds"))

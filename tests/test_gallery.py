@@ -1,12 +1,16 @@
 import json
 from dataclasses import replace
 
+import klayout.db as kdb
 import pytest
 
 from dubtank import gallery
-from dubtank.layout.measure import MeasureError
 from dubtank.inductor.geometry import GRID_NM
-from dubtank.layout.spiral import spiral_cell, write_spiral_gds
+from dubtank.layout import gds
+from dubtank.layout.draw import Port
+from dubtank.layout.layers import LAYERS
+from dubtank.layout.measure import MeasureError
+from dubtank.layout.spiral import write_spiral_gds
 
 
 def test_built_gallery_passes(tmp_path, capsys):
@@ -16,14 +20,14 @@ def test_built_gallery_passes(tmp_path, capsys):
 
 
 def test_gallery_holds_both_shapes_at_three_sizes():
-    shapes = [spiral.shape for spiral in gallery.SPIRALS.values()]
+    shapes = [spiral.shape for spiral in gallery.spirals().values()]
     assert shapes.count("square") == 3 and shapes.count("octagon") == 3
 
 
 @pytest.mark.parametrize("name", ["spiral_sq_typ", "spiral_oct_typ"])
 def test_short_spiral_in_gallery_fails(tmp_path, capsys, name):
     gallery.build(tmp_path)
-    spiral = gallery.SPIRALS[name]
+    spiral = gallery.spirals()[name]
     write_spiral_gds(replace(spiral, n=spiral.n - 0.25), tmp_path / "gds" / f"{name}.gds", name)
     assert gallery.remeasure(tmp_path) == 1
     out = capsys.readouterr().out
@@ -48,7 +52,7 @@ def test_schematic_holds_the_request(tmp_path):
 
 def test_extracted_netlists_follow_the_drawing(tmp_path, capsys):
     gallery.build(tmp_path)
-    spiral = gallery.SPIRALS["spiral_sq_typ"]
+    spiral = gallery.spirals()["spiral_sq_typ"]
     write_spiral_gds(replace(spiral, n=spiral.n - 0.25), tmp_path / "gds" / "spiral_sq_typ.gds", "spiral_sq_typ")
     assert gallery.extract(tmp_path) == 0
     assert "extract: 6 written, 0 failed" in capsys.readouterr().out
@@ -70,7 +74,7 @@ def test_extraction_of_a_missing_layout_fails(tmp_path, capsys):
 
 
 def test_drawn_geometry_reads_back(tmp_path):
-    spiral = gallery.SPIRALS["spiral_sq_typ"]
+    spiral = gallery.spirals()["spiral_sq_typ"]
     gallery.write_drawn(tmp_path / "drawn.json", "spiral_sq_typ", tmp_path / "spiral_sq_typ.gds", spiral)
     assert gallery.read_drawn(tmp_path / "drawn.json") == spiral
 
@@ -79,11 +83,114 @@ def test_drawn_geometry_reads_back(tmp_path):
         gallery.read_drawn(tmp_path / "drawn.json")
 
 
-@pytest.mark.parametrize("name", list(gallery.SPIRALS))
+# EVERY GALLERY CELL
+
+def port_problems(path, ports):
+    """Ports whose pin, label or metal the GDS lacks, and labelled pins that are no port."""
+    layout, top = gds.load(path)
+
+    def region(layer):
+        index = layout.find_layer(*LAYERS[layer])
+        return kdb.Region() if index is None else kdb.Region(top.begin_shapes_rec(index)).merged()
+
+    problems = []
+    for port in ports:
+        centre = kdb.Point(round(port.x * 1000), round(port.y * 1000))
+        pins = [pin for pin in region(f"{port.layer}.pin").each() if pin.inside(centre)]
+        if len(pins) != 1:
+            problems.append(f"{port.name}: {len(pins)} pins on {port.layer}.pin at its position")
+            continue
+        pin = pins[0].bbox()
+        if round(port.width * 1000) not in (pin.width(), pin.height()):
+            problems.append(f"{port.name}: pin {pin.width()} by {pin.height()} nm, width {port.width} um")
+        if not (kdb.Region(pin) - region(port.layer)).is_empty():
+            problems.append(f"{port.name}: pin not on {port.layer}")
+        index = layout.find_layer(*LAYERS[f"{port.layer}.text"])
+        texts = kdb.Texts() if index is None else kdb.Texts(top.begin_shapes_rec(index))
+        if not any(text.string == port.name and pin.contains(text.bbox().center()) for text in texts.each()):
+            problems.append(f"{port.name}: no label on {port.layer}.text in its pin")
+    labelled = set()
+    for metal in {layer.removesuffix(".text") for layer in LAYERS if layer.endswith(".text")} - {"IND"}:
+        index = layout.find_layer(*LAYERS[f"{metal}.text"])
+        if index is not None:
+            labelled |= {text.string for text in kdb.Texts(top.begin_shapes_rec(index)).each()}
+    extra = labelled - {port.name for port in ports}
+    if extra:
+        problems.append(f"labelled but no port: {', '.join(sorted(extra))}")
+    return problems
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    out = tmp_path_factory.mktemp("gallery")
+    gallery.build(out)
+    return out
+
+
+@pytest.mark.parametrize("name", list(gallery.CELLS))
+def test_every_port_lies_on_its_metal(built, name):
+    ports = gallery.cell(name).draw().ports
+    assert ports
+    assert port_problems(built / "gds" / f"{name}.gds", ports) == []
+
+
+@pytest.mark.parametrize("name", list(gallery.CELLS))
+def test_schematic_pins_are_the_layout_ports(built, name):
+    ports = gallery.cell(name).draw().ports
+    header = next(line for line in (built / "cells" / f"{name}.spice").read_text().splitlines()
+                  if line.startswith(".subckt"))
+    assert header.split()[1:] == [name] + [port.name for port in ports]
+
+
+@pytest.mark.parametrize("name", list(gallery.CELLS))
 def test_every_gallery_shape_is_on_grid(name):
     # spiral_oct_min's IND area is an odd number of grid steps high, which once put the VSS pin half a step off
-    cell = spiral_cell(gallery.SPIRALS[name], name)
+    cell = gallery.cell(name).draw().cell
     for polygon in cell.polygons:
         assert all(value % GRID_NM == 0 for point in polygon.points for value in point), polygon.layer
     for text in cell.labels:
         assert all(value % GRID_NM == 0 for value in text.origin), text.text
+
+
+def test_port_check_finds_a_moved_port_and_a_missing_one(built):
+    path = built / "gds" / "spiral_sq_typ.gds"
+    la, lb, vss = gallery.cell("spiral_sq_typ").draw().ports
+    assert port_problems(path, (replace(la, x=la.x + 20), lb, vss)) == ["LA: 0 pins on TopMetal2.pin at its position"]
+    assert port_problems(path, (la, replace(lb, layer="TopMetal2"), vss)) == [
+        "LB: 0 pins on TopMetal2.pin at its position"]
+    assert port_problems(path, (la, replace(lb, width=lb.width + 0.005), vss)) == [
+        "LB: pin 10000 by 2000 nm, width 10.005 um"]
+    assert port_problems(path, (la, lb)) == ["labelled but no port: VSS"]
+    assert port_problems(path, (la, lb, vss, Port("OUT", "Metal1", vss.x, vss.y, vss.width, "output"))) == [
+        "OUT: no label on Metal1.text in its pin"]
+
+
+def test_port_check_of_a_missing_layout_fails(tmp_path):
+    with pytest.raises(ValueError, match="cannot be opened"):
+        port_problems(tmp_path / "none.gds", ())
+
+
+# ONE CELL BY GENERATOR AND PARAMETERS
+
+def test_draw_builds_any_generator_from_its_parameters(tmp_path, capsys):
+    assert gallery.main(["draw", "spiral", "l_tank", "shape=square", "n=3.25", "w=10", "s=5", "d_in=100",
+                         "--out", str(tmp_path)]) == 0
+    assert "l_tank:" in capsys.readouterr().out
+    text = (tmp_path / "cells" / "l_tank.spice").read_text()
+    assert text.startswith("* Generated by python3 -m dubtank.gallery draw spiral l_tank shape=square n=3.25")
+    assert ".subckt l_tank LA LB VSS" in text
+    assert port_problems(tmp_path / "gds" / "l_tank.gds", gallery.cell("spiral_sq_typ").draw().ports) == []
+
+
+@pytest.mark.parametrize("args, message", [
+    (["nokind", "x", "n=2"], "no generator 'nokind'; the generators are spiral"),
+    (["spiral", "x", "shape=square", "n=2", "w=10", "s=5"], "missing a required argument: 'd_in'"),
+    (["spiral", "x", "shape=square", "n=2", "w=10", "s=5", "d_in=60", "turns=3"], "got an unexpected keyword argument 'turns'"),
+    (["spiral", "x", "shape=square", "n=2", "w=1.995", "s=5", "d_in=60"], "TM2.a"),
+    (["spiral", "x", "shape=square", "n", "w=10", "s=5", "d_in=60"], "'n' is not key=value"),
+    (["spiral", "x", "shape=square", "n=two", "w=10", "s=5", "d_in=60"], "n = 'two' is not a number"),
+])
+def test_draw_refuses_a_wrong_request(tmp_path, capsys, args, message):
+    assert gallery.main(["draw"] + args + ["--out", str(tmp_path)]) == 1
+    assert message in capsys.readouterr().err
+    assert not list(tmp_path.glob("gds/*.gds"))

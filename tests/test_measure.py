@@ -39,7 +39,7 @@ def test_quarter_turn_short_fails(tmp_path, n):
 
 def test_widened_turn_fails(tmp_path):
     spiral = Spiral("square", n=2.5, w=10, s=5, d_in=60)
-    cell = spiral_cell(spiral, "widened")
+    cell = spiral_cell(spiral, "widened").cell
     (x0, y0), (x1, y1) = geometry.segments_nm(spiral)[5]
     half = spiral.w * 1000 / 2
     layer, datatype = LAYERS["TopMetal2"]
@@ -75,7 +75,7 @@ def test_no_spiral_fails(tmp_path):
 
 def test_missing_via_fails(tmp_path):
     spiral = Spiral("square", n=2, w=10, s=5, d_in=60)
-    cell = spiral_cell(spiral, "novia")
+    cell = spiral_cell(spiral, "novia").cell
     cell.filter([LAYERS["TopVia2"]], remove=True)
     with pytest.raises(MeasureError, match="no TopVia2"):
         measure(write(cell, tmp_path / "novia.gds"))
@@ -134,7 +134,7 @@ def test_drawn_spiral_needs_three_segments():
 
 def test_half_nanometre_unit_fails(tmp_path):
     lib = gdstk.Library(unit=1e-6, precision=5e-10)
-    lib.add(spiral_cell(Spiral("square", n=2, w=10, s=5, d_in=60), "fine"))
+    lib.add(spiral_cell(Spiral("square", n=2, w=10, s=5, d_in=60), "fine").cell)
     lib.write_gds(str(tmp_path / "fine.gds"))
     with pytest.raises(MeasureError, match="database unit 0.0005 um, expected 0.001 um"):
         measure(tmp_path / "fine.gds")

@@ -39,7 +39,7 @@ def write(cell, path):
 
 
 def coil(spiral):
-    cell = spiral_cell(spiral, "octagon")
+    cell = spiral_cell(spiral, "octagon").cell
     layer, datatype = LAYERS["TopMetal2"]
     return [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == (layer, datatype)]
 
@@ -210,7 +210,7 @@ def test_diagonals_one_step_wide_fail(tmp_path, monkeypatch):
 
 def test_notched_diagonal_fails(tmp_path):
     spiral = Spiral("octagon", n=2.25, w=10, s=5, d_in=60)
-    cell = spiral_cell(spiral, "notched")
+    cell = spiral_cell(spiral, "notched").cell
     layer, datatype = LAYERS["TopMetal2"]
     outer = geometry.octagon_chain_nm(spiral, 1)
     (x0, y0), (x1, y1) = outer[1], outer[2]
@@ -235,7 +235,7 @@ def test_cuts_one_step_off_fail(tmp_path, monkeypatch, shift):
 def test_mirrored_spiral_fails(tmp_path, shape, d_in):
     spiral = Spiral(shape, n=2.25, w=10, s=5, d_in=d_in)
     mirror = gdstk.Cell("mirror")
-    mirror.add(gdstk.Reference(spiral_cell(spiral, "spiral"), x_reflection=True))
+    mirror.add(gdstk.Reference(spiral_cell(spiral, "spiral").cell, x_reflection=True))
     mirror.flatten()
     problems = compare(spiral, measure(write(mirror, tmp_path / "mirror.gds")))
     assert problems == ["the spiral turns right, but the generator winds every spiral to the left"]
@@ -243,7 +243,7 @@ def test_mirrored_spiral_fails(tmp_path, shape, d_in):
 
 def test_stray_metal_beside_an_octagon_is_unexplained(tmp_path):
     spiral = Spiral("octagon", n=2.25, w=10, s=5, d_in=60)
-    cell = spiral_cell(spiral, "stray")
+    cell = spiral_cell(spiral, "stray").cell
     layer, datatype = LAYERS["TopMetal2"]
     cell.add(gdstk.rectangle((20000, 25000), (30000, 35000), layer=layer, datatype=datatype))
     problems = compare(spiral, measure(write(cell, tmp_path / "stray.gds")))
@@ -252,7 +252,7 @@ def test_stray_metal_beside_an_octagon_is_unexplained(tmp_path):
 
 def test_off_angle_edge_fails(tmp_path):
     spiral = Spiral("octagon", n=2.25, w=10, s=5, d_in=60)
-    cell = spiral_cell(spiral, "skewed")
+    cell = spiral_cell(spiral, "skewed").cell
     layer, datatype = LAYERS["TopMetal2"]
     outer = geometry.octagon_chain_nm(spiral, 1)
     (x0, y0) = outer[3]

@@ -63,6 +63,13 @@ def test_negative_size_is_refused(field):
         square(**{field: -5})
 
 
+@pytest.mark.parametrize("field", ["n", "w", "s", "d_in"])
+@pytest.mark.parametrize("value", ["10", True, None])
+def test_size_that_is_no_number_is_refused(field, value):
+    with pytest.raises(GeometryError, match=f"{field} = .* is not a number"):
+        square(**{field: value})
+
+
 def test_unknown_shape_is_refused():
     with pytest.raises(GeometryError, match="shape"):
         Spiral("circle", n=2, w=10, s=5, d_in=60)
@@ -80,7 +87,7 @@ def test_outer_diameter_by_hand():
 
 
 def test_cell_has_ports_and_markers():
-    cell = spiral_cell(square(), "ports")
+    cell = spiral_cell(square(), "ports").cell
     texts = {(label.text, label.layer, label.texttype) for label in cell.labels}
     assert {("LA", 134, 25), ("LB", 126, 25), ("VSS", 8, 25), ("LA", 27, 25), ("LB", 27, 25),
             ("inductor2", 63, 0)} <= texts

@@ -1,43 +1,84 @@
 import argparse
+import inspect
 import json
 import sys
 from pathlib import Path
+
+import gdstk
 
 from dubtank.inductor import subckt
 from dubtank.inductor.geometry import GeometryError, Spiral
 from dubtank.inductor.jenei import ModelError
 from dubtank.inductor.yue import load_substrate
 from dubtank.layout.connect import ConnectError, check_connectivity
+from dubtank.layout.designs import SpiralDesign
 from dubtank.layout.measure import MeasureError, compare, measure
-from dubtank.layout.spiral import write_spiral_gds
 from dubtank.stack import load_stack
 
-# Smallest, a typical and the largest spiral that the generator allows
-SPIRALS = {
-    "spiral_sq_min": Spiral("square", n=1, w=2, s=2, d_in=2),
-    "spiral_sq_typ": Spiral("square", n=3.25, w=10, s=5, d_in=100),
-    "spiral_sq_max": Spiral("square", n=4, w=30, s=5, d_in=75),
-    "spiral_oct_min": Spiral("octagon", n=1, w=2, s=2, d_in=3.305),
-    "spiral_oct_typ": Spiral("octagon", n=3.25, w=10, s=5, d_in=100),
-    "spiral_oct_max": Spiral("octagon", n=4, w=30, s=5, d_in=75),
+GENERATORS = {
+    "spiral": SpiralDesign,
+}
+
+# Each generator at its smallest, a typical and its largest allowed parameters
+CELLS = {
+    "spiral_sq_min": ("spiral", {"shape": "square", "n": 1, "w": 2, "s": 2, "d_in": 2}),
+    "spiral_sq_typ": ("spiral", {"shape": "square", "n": 3.25, "w": 10, "s": 5, "d_in": 100}),
+    "spiral_sq_max": ("spiral", {"shape": "square", "n": 4, "w": 30, "s": 5, "d_in": 75}),
+    "spiral_oct_min": ("spiral", {"shape": "octagon", "n": 1, "w": 2, "s": 2, "d_in": 3.305}),
+    "spiral_oct_typ": ("spiral", {"shape": "octagon", "n": 3.25, "w": 10, "s": 5, "d_in": 100}),
+    "spiral_oct_max": ("spiral", {"shape": "octagon", "n": 4, "w": 30, "s": 5, "d_in": 75}),
 }
 
 GENERATOR = "python3 -m dubtank.gallery build"
 EXTRACTOR = "python3 -m dubtank.gallery extract"
 
 
-def build(out):
-    stack = load_stack()
-    substrate = load_substrate(stack)
+class GalleryError(ValueError):
+    pass
+
+
+def design(kind, name, params):
+    """The design object of a generator by name, from its parameters (sizes in um)."""
+    if kind not in GENERATORS:
+        raise GalleryError(f"no generator {kind!r}; the generators are {', '.join(GENERATORS)}")
+    try:
+        inspect.signature(GENERATORS[kind]).bind(name, **params)
+    except TypeError as error:
+        raise GalleryError(f"{kind} {name}: {error}") from error
+    return GENERATORS[kind](name, **params)
+
+
+def cell(name):
+    """The design object of a gallery cell by its name."""
+    kind, params = CELLS[name]
+    return design(kind, name, params)
+
+
+def spirals():
+    """The requested geometry of every gallery spiral, by cell name."""
+    return {name: cell(name).spiral for name, (kind, _) in CELLS.items() if kind == "spiral"}
+
+
+def write(item, out, generator=GENERATOR):
+    """Write a design's GDS to out/gds and its schematic to out/cells; returns the GDS path."""
     (out / "gds").mkdir(parents=True, exist_ok=True)
     (out / "cells").mkdir(parents=True, exist_ok=True)
-    for name, spiral in SPIRALS.items():
-        write_spiral_gds(spiral, out / "gds" / f"{name}.gds", name)
-        (out / "cells" / f"{name}.spice").write_text(subckt.schematic(name, spiral, stack, substrate, GENERATOR))
-        print(f"{name}: {out / 'gds' / name}.gds")
+    lib = gdstk.Library(unit=1e-9, precision=1e-9)
+    item.draw(lib)
+    path = out / "gds" / f"{item.name}.gds"
+    lib.write_gds(str(path))
+    (out / "cells" / f"{item.name}.spice").write_text(item.schematic(generator))
+    return path
+
+
+def build(out):
+    """Write every gallery cell's GDS and schematic under out."""
+    for name in CELLS:
+        print(f"{name}: {write(cell(name), out)}")
 
 
 def write_drawn(path, name, gds, spiral):
+    """Write the measured spiral (sizes in um) beside its extracted netlist, as JSON."""
     drawn = {"cell": name, "gds": str(gds), "shape": spiral.shape, "n": spiral.n, "w_um": spiral.w,
              "s_um": spiral.s, "d_in_um": spiral.d_in}
     Path(path).write_text(json.dumps(drawn, indent=1) + "\n")
@@ -58,7 +99,8 @@ def extract(out):
     substrate = load_substrate(stack)
     (out / "extracted").mkdir(parents=True, exist_ok=True)
     failures = 0
-    for name in SPIRALS:
+    names = list(spirals())
+    for name in names:
         path = out / "gds" / f"{name}.gds"
         try:
             spiral = measure(path).spiral()
@@ -72,14 +114,15 @@ def extract(out):
         (out / "extracted" / f"{name}.spice").write_text(text)
         write_drawn(out / "extracted" / f"{name}.json", name, path, spiral)
         print(f"{name}: {out / 'extracted' / name}.spice")
-    print(f"extract: {len(SPIRALS) - failures} written, {failures} failed")
+    print(f"extract: {len(names) - failures} written, {failures} failed")
     return 1 if failures else 0
 
 
 def remeasure(out):
     """Re-measure and trace every gallery spiral; these stand beside the kit's LVS, which cannot judge them."""
     failures = 0
-    for name, spiral in SPIRALS.items():
+    requests = spirals()
+    for name, spiral in requests.items():
         path = out / "gds" / f"{name}.gds"
         try:
             problems = compare(spiral, measure(path))
@@ -95,21 +138,51 @@ def remeasure(out):
                 print(f"FAIL {name}: {problem}")
         else:
             print(f"PASS {name}: shape, n, w, s and d_in as requested, LA to LB only through the inner TopVia2")
-    print(f"remeasure: {len(SPIRALS) - failures} passed, {failures} failed")
+    print(f"remeasure: {len(requests) - failures} passed, {failures} failed")
     return 1 if failures else 0
+
+
+def parse_params(pairs):
+    """key=value pairs as a generator's parameters; a value that reads as a number is one."""
+    params = {}
+    for pair in pairs:
+        key, equals, value = pair.partition("=")
+        if not equals or not key:
+            raise GalleryError(f"{pair!r} is not key=value")
+        try:
+            params[key] = float(value)
+        except ValueError:
+            params[key] = value
+    return params
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m dubtank.gallery")
-    parser.add_argument("action", choices=["build", "extract", "remeasure"])
-    parser.add_argument("--out", type=Path, default=Path("build"))
+    actions = parser.add_subparsers(dest="action", required=True)
+    for action in ("build", "extract", "remeasure"):
+        actions.add_parser(action).add_argument("--out", type=Path, default=Path("build"))
+    one = actions.add_parser("draw", help="draw one cell of any generator, e.g. draw spiral L1 shape=square n=2 ...")
+    one.add_argument("kind", help=", ".join(GENERATORS))
+    one.add_argument("name")
+    one.add_argument("params", nargs="*", metavar="KEY=VALUE")
+    one.add_argument("--out", type=Path, default=Path("build"))
     args = parser.parse_args(argv)
+
     if args.action == "build":
         build(args.out)
         return 0
     if args.action == "extract":
         return extract(args.out)
-    return remeasure(args.out)
+    if args.action == "remeasure":
+        return remeasure(args.out)
+    command = " ".join(["python3 -m dubtank.gallery draw", args.kind, args.name] + args.params)
+    try:
+        item = design(args.kind, args.name, parse_params(args.params))
+        print(f"{args.name}: {write(item, args.out, command)}")
+    except (GalleryError, ValueError) as error:
+        print(f"draw: {error}", file=sys.stderr)
+        return 1
+    return 0
 
 
 if __name__ == "__main__":

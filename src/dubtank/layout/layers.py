@@ -42,12 +42,13 @@ LAYERS = {
 
 
 def label(layer, origin, text):
+    """A text on a layer by name, at origin (x, y) in nm."""
     number, datatype = LAYERS[layer]
     return gdstk.Label(text, (round(origin[0]), round(origin[1])), layer=number, texttype=datatype)
 
 
 def pin_box(metal, box, text):
-    """A pin shape and its text on a metal, for a port that signoff and LVS read."""
+    """A pin shape on the metal's pin layer over box (x0, y0, x1, y1) in nm, and its text at the centre."""
     number, datatype = LAYERS[f"{metal}.pin"]
     x0, y0, x1, y1 = box
     shape = gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype)

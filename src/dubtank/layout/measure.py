@@ -19,6 +19,7 @@ class MeasureError(ValueError):
 
 @dataclass
 class Measured:
+    """A spiral as read from its GDS, sizes in um."""
     shape: str
     segments: int
     widths_um: list = field(default_factory=list)
@@ -76,6 +77,7 @@ def _region(layout, cell, name):
 
 
 def load(path):
+    """The GDS's layout and its one top cell; anything else raises MeasureError."""
     return gds.load(path, MeasureError)
 
 

@@ -6,6 +6,8 @@ import numpy as np
 
 from dubtank.inductor import geometry
 from dubtank.kit import drc_rule
+from dubtank.layout import draw
+from dubtank.layout.draw import Drawn, Port, box, rect
 from dubtank.layout.layers import LAYERS, label, pin_box
 
 MARGIN_NM = 10000  # turns to the IND edge
@@ -13,8 +15,7 @@ STUB_NM = 2000  # lead past the IND edge, where the ports are labelled
 PIN_DEPTH_NM = 2000  # IND pins inside the IND edge
 TIE_GAP_NM = 2000  # IND edge to the substrate tie
 TIE_WIDTH_NM = 360
-CONTACT_NM = 160
-CONTACT_PITCH_NM = 340
+TIE_IMPLANT_NM = 100  # pSD beyond the tie's Activ
 
 
 class SpiralRuleError(ValueError):
@@ -70,32 +71,25 @@ def check_octagon(spiral, width_rule, slit_width):
 
 
 def ind_box_nm(spiral):
+    """The IND area in nm, the turns' extent grown by the margin."""
     x0, y0, x1, y1 = (round(v) for v in geometry.turns_bbox_nm(spiral))
     return (x0 - MARGIN_NM, y0 - MARGIN_NM, x1 + MARGIN_NM, y1 + MARGIN_NM)
 
 
 def ind_size_um(spiral):
+    """The IND area's larger side in um."""
     x0, y0, x1, y1 = ind_box_nm(spiral)
     return max(x1 - x0, y1 - y0) / 1000
 
 
-def _box(x0, y0, x1, y1):
-    return (round(min(x0, x1)), round(min(y0, y1)), round(max(x0, x1)), round(max(y0, y1)))
-
-
-def _rect(box, layer):
-    x0, y0, x1, y1 = box
-    return gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1])
-
-
 def turn_boxes_nm(spiral):
-    """One rectangle per side of the square spiral, with square ends that fill the corners."""
+    """One box in nm per side of the square spiral, with square ends that fill the corners."""
     w, _, _ = spiral.nm()
     half = w / 2
     boxes = []
     corners = geometry.square_corners_nm(spiral)
     for (x0, y0), (x1, y1) in zip(corners[:-1], corners[1:]):
-        boxes.append(_box(min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half))
+        boxes.append(box(min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half))
     return boxes
 
 
@@ -103,54 +97,17 @@ def turn_shapes(spiral):
     """The turns on TopMetal2: a rectangle per side of a square, one polygon for an octagon."""
     layer, datatype = LAYERS["TopMetal2"]
     if spiral.shape == "square":
-        return [_rect(box, LAYERS["TopMetal2"]) for box in turn_boxes_nm(spiral)]
+        return [rect(side, "TopMetal2") for side in turn_boxes_nm(spiral)]
     return [gdstk.Polygon(geometry.octagon_outline_nm(spiral), layer=layer, datatype=datatype)]
 
 
 def pad_x_nm(spiral):
-    """Left edge of the w by w via pad at the inner end."""
+    """Left edge in nm of the w by w via pad at the inner end."""
     return 0 if spiral.shape == "square" else geometry.octagon_start_nm(spiral)
 
 
-def via_array_nm(x0, y0, size):
-    """TopVia2 array centred in a size by size pad at (x0, y0)."""
-    via = round(drc_rule("TV2.a") * 1000)
-    space = round(drc_rule("TV2.b") * 1000)
-    enclosure = round(max(drc_rule("TV2.c"), drc_rule("TV2.d")) * 1000)
-    count = (size - 2 * enclosure + space) // (via + space)
-    span = count * via + (count - 1) * space
-    offset = (size - span) // 2
-    offset -= offset % geometry.GRID_NM
-    boxes = []
-    for i in range(count):
-        for j in range(count):
-            x = x0 + offset + i * (via + space)
-            y = y0 + offset + j * (via + space)
-            boxes.append((x, y, x + via, y + via))
-    return boxes
-
-
-def substrate_tie(x0, y0, length):
-    """A vertical ptap strip with its lower left Activ corner at (x0, y0), labelled VSS."""
-    shapes = []
-    length -= length % geometry.GRID_NM
-    activ = (x0, y0, x0 + TIE_WIDTH_NM, y0 + length)
-    shapes.append(_rect(activ, LAYERS["Activ"]))
-    shapes.append(_rect((x0 - 100, y0 - 100, x0 + TIE_WIDTH_NM + 100, y0 + length + 100), LAYERS["pSD"]))
-    shapes.append(_rect(activ, LAYERS["Metal1"]))
-    enclosure = (TIE_WIDTH_NM - CONTACT_NM) // 2
-    count = (length - 2 * enclosure - CONTACT_NM) // CONTACT_PITCH_NM + 1
-    for k in range(count):
-        y = y0 + enclosure + k * CONTACT_PITCH_NM
-        shapes.append(_rect((x0 + enclosure, y, x0 + enclosure + CONTACT_NM, y + CONTACT_NM), LAYERS["Cont"]))
-    middle = y0 + length // 2 - (length // 2) % geometry.GRID_NM
-    centre = (x0 + TIE_WIDTH_NM // 2, middle)
-    shapes += pin_box("Metal1", (x0, middle - 500, x0 + TIE_WIDTH_NM, middle + 500), "VSS")
-    return shapes, centre
-
-
 def outer_lead_nm(spiral):
-    """The TopMetal2 lead from the outer corner past the IND edge, its IND pin and its port stub, as boxes."""
+    """The TopMetal2 lead from the outer corner past the IND edge, its IND pin and its port stub, as boxes in nm."""
     w, _, _ = spiral.nm()
     ind = ind_box_nm(spiral)
     ox, oy = geometry.centreline_nm(spiral)[-1]
@@ -159,18 +116,18 @@ def outer_lead_nm(spiral):
     if dx:
         edge = ind[2] if dx > 0 else ind[0]
         end = edge + dx * STUB_NM
-        return (_box(ox, oy - half, end, oy + half),
-                _box(edge - dx * PIN_DEPTH_NM, oy - half, edge, oy + half),
-                _box(edge, oy - half, end, oy + half))
+        return (box(ox, oy - half, end, oy + half),
+                box(edge - dx * PIN_DEPTH_NM, oy - half, edge, oy + half),
+                box(edge, oy - half, end, oy + half))
     edge = ind[3] if dy > 0 else ind[1]
     end = edge + dy * STUB_NM
-    return (_box(ox - half, oy, ox + half, end),
-            _box(ox - half, edge - dy * PIN_DEPTH_NM, ox + half, edge),
-            _box(ox - half, edge, ox + half, end))
+    return (box(ox - half, oy, ox + half, end),
+            box(ox - half, edge - dy * PIN_DEPTH_NM, ox + half, edge),
+            box(ox - half, edge, ox + half, end))
 
 
 def underpass_box_nm(spiral):
-    """The TopMetal1 underpass from the inner via pad down to the end of the LB stub."""
+    """The TopMetal1 underpass in nm, from the inner via pad down to the end of the LB stub."""
     w, _, _ = spiral.nm()
     x = pad_x_nm(spiral)
     return (x, ind_box_nm(spiral)[1] - STUB_NM, x + w, w)
@@ -206,8 +163,17 @@ def underpass_crossings(spiral):
     return len(overlaps)
 
 
+def _port(name, layer, stub, width):
+    x0, y0, x1, y1 = stub
+    return Port(name, layer, (x0 + x1) / 2000, (y0 + y1) / 2000, width / 1000, "inout")
+
+
 def spiral_cell(spiral, name="spiral", lib=None):
-    """Draw a spiral on TopMetal2 with its TopMetal1 underpass, ports LA (outer) and LB (inner) and a VSS tie."""
+    """Draw a spiral on TopMetal2 with its TopMetal1 underpass and a substrate tie.
+
+    Ports: LA (TopMetal2, the outer end), LB (TopMetal1, the inner end through the underpass) and VSS (Metal1, the
+    tie). The cell is in nm and is added to lib when one is given.
+    """
     check_request(spiral)
     w, _, _ = spiral.nm()
     cell = gdstk.Cell(name)
@@ -218,7 +184,7 @@ def spiral_cell(spiral, name="spiral", lib=None):
 
     # OUTER LEAD (LA)
     lead, la_pin, la_stub = outer_lead_nm(spiral)
-    turns.append(_rect(lead, LAYERS["TopMetal2"]))
+    turns.append(rect(lead, "TopMetal2"))
     merged = gdstk.boolean(turns, [], "or", layer=LAYERS["TopMetal2"][0], datatype=LAYERS["TopMetal2"][1])
     cell.add(*merged)
 
@@ -228,33 +194,36 @@ def spiral_cell(spiral, name="spiral", lib=None):
     underpass = underpass_box_nm(spiral)
     lb_pin = (x, ind[1], x + w, ind[1] + PIN_DEPTH_NM)
     lb_stub = (x, ind[1] - STUB_NM, x + w, ind[1])
-    cell.add(_rect(underpass, LAYERS["TopMetal1"]))
-    for box in via_array_nm(pad[0], pad[1], w):
-        cell.add(_rect(box, LAYERS["TopVia2"]))
+    cell.add(rect(underpass, "TopMetal1"))
+    for via in draw.via_array(pad[0], pad[1], w, w, draw.topvia2()):
+        cell.add(rect(via, "TopVia2"))
 
     # PORTS
     cell.add(*pin_box("TopMetal2", la_stub, "LA"))
     cell.add(*pin_box("TopMetal1", lb_stub, "LB"))
-    for box, text in ((la_pin, "LA"), (lb_pin, "LB")):
-        cell.add(_rect(box, LAYERS["IND.pin"]))
-        cell.add(label("IND.text", ((box[0] + box[2]) / 2, (box[1] + box[3]) / 2), text))
+    for pin, text in ((la_pin, "LA"), (lb_pin, "LB")):
+        cell.add(rect(pin, "IND.pin"))
+        cell.add(label("IND.text", ((pin[0] + pin[2]) / 2, (pin[1] + pin[3]) / 2), text))
 
     # RECOGNITION AND BLOCKING LAYERS
     for layer in ("IND", "PWell.block", "Activ.nofill", "GatPoly.nofill", "Metal1.nofill", "Metal2.nofill",
                   "Metal3.nofill", "Metal4.nofill", "Metal5.nofill", "TopMetal1.nofill", "TopMetal2.nofill"):
-        cell.add(_rect(ind, LAYERS[layer]))
+        cell.add(rect(ind, layer))
     cell.add(label("TEXT", (ind[0] + 1000, ind[3] - 1000), "inductor2"))
 
     # SUBSTRATE TIE
-    tie, _ = substrate_tie(ind[0] - TIE_GAP_NM - TIE_WIDTH_NM, ind[1], ind[3] - ind[1])
+    tie, ground = draw.substrate_tie(ind[0] - TIE_GAP_NM - TIE_WIDTH_NM, ind[1], ind[3] - ind[1], TIE_WIDTH_NM,
+                                     TIE_IMPLANT_NM, draw.contact())
     cell.add(*tie)
 
     if lib is not None:
         lib.add(cell)
-    return cell
+    ports = (_port("LA", "TopMetal2", la_stub, w), _port("LB", "TopMetal1", lb_stub, w), ground)
+    return Drawn(cell, ports)
 
 
 def write_spiral_gds(spiral, path, name="spiral"):
+    """Write the spiral as the one top cell of a GDS in 1 nm units; returns the path."""
     lib = gdstk.Library(unit=1e-9, precision=1e-9)
     spiral_cell(spiral, name, lib)
     lib.write_gds(str(path))

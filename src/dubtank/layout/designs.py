@@ -1,0 +1,28 @@
+from dubtank.inductor import subckt
+from dubtank.inductor.geometry import Spiral
+from dubtank.inductor.yue import load_substrate
+from dubtank.layout.spiral import spiral_cell
+from dubtank.stack import load_stack
+
+
+class SpiralDesign:
+    """A spiral inductor cell, drawn and written as a schematic from the same ports (LA, LB, VSS).
+
+    Sizes are in um: shape is square or octagon, n counts turns in quarters, w and s are the trace's width and
+    space, and d_in is the inner diameter.
+    """
+    kind = "spiral"
+
+    def __init__(self, name, shape, n, w, s, d_in):
+        self.name = name
+        self.spiral = Spiral(shape, n=n, w=w, s=s, d_in=d_in)
+
+    def draw(self, lib=None):
+        """The cell in nm and its ports, added to lib when one is given."""
+        return spiral_cell(self.spiral, self.name, lib)
+
+    def schematic(self, generator):
+        """The cell's SPICE subcircuit, its pins the drawn ports in order; generator names the command."""
+        pins = [port.name for port in self.draw().ports]
+        stack = load_stack()
+        return subckt.schematic(self.name, self.spiral, stack, load_substrate(stack), generator, pins)

@@ -1,0 +1,156 @@
+from dataclasses import dataclass
+
+import gdstk
+
+from dubtank.inductor.geometry import GRID_NM
+from dubtank.kit import drc_rule
+from dubtank.layout.layers import LAYERS, pin_box
+
+DIRECTIONS = ("inout", "input", "output", "supply", "ground")
+
+
+class DrawError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Port:
+    """A labelled pin of a cell: its metal, centre and width in um, and its direction."""
+    name: str
+    layer: str
+    x: float
+    y: float
+    width: float
+    direction: str
+
+    def __post_init__(self):
+        if self.direction not in DIRECTIONS:
+            raise DrawError(f"port {self.name}: direction {self.direction!r} is not one of {', '.join(DIRECTIONS)}")
+        if f"{self.layer}.pin" not in LAYERS:
+            raise DrawError(f"port {self.name}: {self.layer} has no pin layer")
+        if self.width <= 0:
+            raise DrawError(f"port {self.name}: width {self.width} um must be positive")
+
+
+@dataclass(frozen=True)
+class Drawn:
+    """What a generator returns: the gdstk cell and its ports, in the order of the schematic's pins."""
+    cell: gdstk.Cell
+    ports: tuple
+
+
+@dataclass(frozen=True)
+class CutRule:
+    """A square cut (contact or via) with its size, space and least enclosure in nm, and the rules they came from."""
+    layer: str
+    size: int
+    space: int
+    enclosure: int
+    rules: str
+
+    @property
+    def pitch(self):
+        return self.size + self.space
+
+
+def _nm(rule):
+    return round(drc_rule(rule) * 1000)
+
+
+def cut_rule(layer, size_rule, space_rule, *enclosure_rules):
+    """A cut's rule from the kit's rule table, by rule name; the enclosure is the largest of those named."""
+    if not enclosure_rules:
+        raise DrawError(f"{layer}: no enclosure rule named")
+    return CutRule(layer, _nm(size_rule), _nm(space_rule), max(_nm(rule) for rule in enclosure_rules),
+                   ", ".join((size_rule, space_rule) + enclosure_rules))
+
+
+def topvia2():
+    """TopVia2 in TopMetal1 and TopMetal2."""
+    return cut_rule("TopVia2", "TV2.a", "TV2.b", "TV2.c", "TV2.d")
+
+
+def contact():
+    """Cont in Activ. Metal1's own enclosure, M1.c, is 0."""
+    return cut_rule("Cont", "Cnt.a", "Cnt.b", "Cnt.c")
+
+
+def box(x0, y0, x1, y1):
+    """A box in nm with its corners ordered and rounded to whole nm."""
+    return (round(min(x0, x1)), round(min(y0, y1)), round(max(x0, x1)), round(max(y0, y1)))
+
+
+def rect(corners, layer):
+    """A rectangle on a layer by name, from a box (x0, y0, x1, y1) in nm."""
+    x0, y0, x1, y1 = corners
+    number, datatype = LAYERS[layer]
+    return gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype)
+
+
+def via_array(x0, y0, width, height, rule):
+    """Boxes in nm of the largest array of cuts that fits a width by height pad at (x0, y0) with the rule's enclosure.
+
+    The array is centred on the pad, snapped down to the grid.
+    """
+    columns = (width - 2 * rule.enclosure + rule.space) // rule.pitch
+    rows = (height - 2 * rule.enclosure + rule.space) // rule.pitch
+    if columns < 1 or rows < 1:
+        raise DrawError(f"a {width} by {height} nm pad holds no {rule.layer} ({rule.rules})")
+    x_start = x0 + _centred(width, columns, rule)
+    y_start = y0 + _centred(height, rows, rule)
+    boxes = []
+    for column in range(columns):
+        for row in range(rows):
+            x = x_start + column * rule.pitch
+            y = y_start + row * rule.pitch
+            boxes.append((x, y, x + rule.size, y + rule.size))
+    return boxes
+
+
+def _centred(length, count, rule):
+    offset = (length - count * rule.size - (count - 1) * rule.space) // 2
+    return offset - offset % GRID_NM
+
+
+def contact_column(x0, y0, width, length, rule):
+    """Boxes in nm of a column of cuts in a width by length strip at (x0, y0), centred across it.
+
+    The first cut sits as far from the strip's lower end as from its sides, and the column runs on at the rule's
+    pitch while that inset still fits at the upper end.
+    """
+    inset = (width - rule.size) // 2
+    if inset < rule.enclosure:
+        raise DrawError(f"a {width} nm strip leaves {inset} nm beside {rule.layer}, below {rule.enclosure} nm "
+                        f"({rule.rules})")
+    count = (length - 2 * inset - rule.size) // rule.pitch + 1
+    if count < 1:
+        raise DrawError(f"a {length} nm strip holds no {rule.layer} ({rule.rules})")
+    boxes = []
+    for index in range(count):
+        y = y0 + inset + index * rule.pitch
+        boxes.append((x0 + inset, y, x0 + inset + rule.size, y + rule.size))
+    return boxes
+
+
+def substrate_tie(x0, y0, length, width, implant_margin, rule, net="VSS"):
+    """A vertical ptap strip, width by length in nm with its lower left Activ corner at (x0, y0).
+
+    pSD covers the Activ by implant_margin nm. The Metal1 pin, 1 um long at the strip's middle, carries the net's
+    label. Returns the shapes and the ground port.
+    """
+    least_margin = _nm("pSD.c1")
+    if implant_margin < least_margin:
+        raise DrawError(f"pSD margin {implant_margin} nm is below pSD.c1 ({least_margin} nm)")
+    length -= length % GRID_NM
+    activ = (x0, y0, x0 + width, y0 + length)
+    shapes = [
+        rect(activ, "Activ"),
+        rect((x0 - implant_margin, y0 - implant_margin, x0 + width + implant_margin, y0 + length + implant_margin),
+             "pSD"),
+        rect(activ, "Metal1"),
+    ]
+    shapes += [rect(cut, rule.layer) for cut in contact_column(x0, y0, width, length, rule)]
+    middle = y0 + length // 2 - (length // 2) % GRID_NM
+    shapes += pin_box("Metal1", (x0, middle - 500, x0 + width, middle + 500), net)
+    port = Port(net, "Metal1", (x0 + width / 2) / 1000, middle / 1000, width / 1000, "ground")
+    return shapes, port
