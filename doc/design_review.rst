@@ -559,3 +559,73 @@ O1 to O9.
      - ``tests/test_optimize.py`` (every solved point at or above L0, an outer limit off the grid, a limit of
        1000 um, the rule's edge, both sweeps with every condition set) and ``tests/test_cli.py`` (the conditions
        reach the optimiser).
+
+Findings of the set-up and the gallery's structure
+--------------------------------------------------
+
+These cases were found while the project's Python environment, the shared drawing helpers and the gallery of
+generators were built. The XOR in S6 compared the six gallery spirals built at commit 5614562 with those built after
+the change, by ``python3 -m dubtank.layout.xor`` on each pair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 12 28 7 26 22
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Set-up stopped on a fresh machine
+     - Tried as a new user would, a system python3 that refuses pip installs (PEP 668, Debian's Python 3.13 here)
+       stopped ``.ci/run`` at its first pip command.
+     - high
+     - ``make`` and ``make check`` create build/venv from the first ``python3.11`` with venv and ensurepip, install
+       the project from pyproject.toml into it and run every target there. ``.ci/run`` keeps only apt installs
+       (poppler-utils, python3.11-venv when missing).
+     - A clean clone's ``.ci/run`` with an empty HOME and a PATH whose python3 refuses pip (doc/ci_time.md).
+   * - S2
+     - A planted fault could miss its copy of the code
+     - signoff plants a fault in a copy of the tree. An editable install points at this tree's src by an absolute
+       path, so without a PYTHONPATH of its own the copy's build would import the unpatched code. Found by reasoning.
+     - high
+     - The Makefile keeps ``PYTHONPATH=src`` relative, ahead of the install, and puts the copy's own build/venv/bin
+       first on the PATH.
+     - signoff's faults check of signoff/gallery.toml, 4 of 4 caught in the same run.
+   * - S3
+     - Hard-coded cut sizes
+     - The TopVia2 array and the tie's contacts used sizes typed into spiral.py (160 nm contacts at a 340 nm
+       pitch), so a second generator would copy them.
+     - medium
+     - src/dubtank/layout/draw.py draws via arrays, contact columns and substrate ties from a cut rule read by
+       name from the kit's rule table (TV2.a, TV2.b, TV2.c, TV2.d; Cnt.a, Cnt.b, Cnt.c; pSD.c1 for the tie's
+       implant). The tie's width and implant margin stay arguments of the design. A pad or strip too small for
+       its enclosure is refused with the rules' names.
+     - ``tests/test_draw.py`` (hand counts, a case just past each enclosure, an unknown rule name).
+   * - S4
+     - A gallery of spirals only
+     - The gallery held a dict of spirals, and the schematic's pins were typed apart from the layout's labels.
+     - medium
+     - The gallery builds any generator by name from its parameters (``python3 -m dubtank.gallery draw``). Each
+       generator returns its cell with its ports (name, layer, centre and width in um, direction), and the design
+       object writes the schematic's pins from those ports.
+     - ``tests/test_gallery.py``: over every gallery cell, each port's pin lies on its metal with its label and
+       width, no other label is a pin, and the schematic's pins equal the ports in order; a moved port, a port on
+       the wrong layer, a wrong width, a missing and an extra port each fail.
+   * - S5
+     - A size given as text reached the drawing
+     - ``draw spiral ... n=two`` ended in a TypeError from deep inside the generator. Found while writing the test
+       of the draw command.
+     - low
+     - A spiral refuses an n, w, s or d_in that is not a number, with its name.
+     - ``tests/test_spiral.py`` and ``tests/test_gallery.py``.
+   * - S6
+     - The spirals had to stay as drawn
+     - A change of the helpers' arithmetic or of the shapes' order could move a spiral.
+     - medium
+     - The XOR of each of the six gallery spirals before and after the change is empty on every layer, labels
+       included, and the files are equal byte for byte but for the time stamps of the library and the cell. The
+       four planted faults were re-based to the new code.
+     - The XOR run above; ``tests/test_xor.py`` for the XOR command; signoff's faults check (4 of 4 caught).

@@ -12,10 +12,48 @@ is a square or octagonal spiral inductor on TopMetal2 with a TopMetal1 underpass
 | `make check` | runs pytest, the re-measure check, our wide-line check on every gallery cell and every signoff configuration |
 
 `make views` refreshes the committed schematics in cells/ and the spiral model in models/ from a fresh build.
-`.ci/run` installs what CI needs, prints signoff/pending and runs `make check`.
+`.ci/run` installs the system packages that CI needs, prints signoff/pending and runs `make check`.
 
-A single spiral is drawn and modelled with `python3 -m dubtank spiral` (with `PYTHONPATH=src`), which is the console
-script `dubtank` once the project is installed:
+Both commands set up their own Python. They create build/venv from the first `python3.11` on the PATH that has venv
+and ensurepip (on Debian, the python3.11-venv package), install the project with its test extra from pyproject.toml
+into it and run every target there. The environment is made again whenever pyproject.toml changes. The system
+python3 is never installed into, so a python3 that refuses pip installs (PEP 668) does no harm. To use the library
+by hand, run `make venv` and put build/venv/bin first on the PATH.
+
+## Packages
+
+| package | contents |
+|---|---|
+| dubtank.kit, dubtank.stack | the kit's location and rule table, and the metal and oxide stack from its ITF file and process specification |
+| dubtank.inductor | spiral geometry, Jenei's Ls, the Greenhouse summation, the Yue model, the searches, the optimiser and the model writer |
+| dubtank.layout | the generators and their shared drawing helpers (draw.py: via arrays, contact rows, substrate ties, ports), the design objects, the re-measure and connectivity checks, the GDS loader and a GDS XOR |
+| dubtank.rules | our wide-line check |
+| dubtank.gallery | the gallery cells and the commands that build, extract and re-measure them |
+| dubtank.vco | the core's targets and its tank |
+| dubtank.sim, dubtank.cli | ngspice runs, and the `dubtank` command |
+
+## Gallery
+
+The gallery holds each generator at its smallest, a typical and its largest allowed parameters, and signoff judges
+every cell (signoff/gallery.toml). Each generator returns its cell with its ports, and the design object that drew
+the cell writes the schematic with the ports as its pins, in order. One cell of any generator is drawn by name from
+its parameters, in um:
+
+    python3 -m dubtank.gallery draw spiral l_tank shape=square n=3.25 w=10 s=5 d_in=100
+
+This writes build/gds/l_tank.gds and build/cells/l_tank.spice. A spiral has these ports:
+
+| port | layer | direction | place |
+|---|---|---|---|
+| LA | TopMetal2 | inout | outer end, on the stub past the IND edge |
+| LB | TopMetal1 | inout | inner end, through the underpass, on the stub past the IND edge |
+| VSS | Metal1 | ground | middle of the substrate tie |
+
+The spiral is the only generator so far. The others of the plan are listed in signoff/pending.
+
+## Spiral
+
+A single spiral is drawn and modelled with the console script `dubtank` (or `python3 -m dubtank`):
 
     dubtank spiral --shape square --n 3.25 --w 10 --s 5 --din 100 --f 2.45e9 --temp 27 --gds spiral.gds
 
@@ -45,8 +83,9 @@ example, the optimiser's speed and the first tank of the VCO are in doc/optimise
 
 ## Tools
 
-The project needs Python 3.11 with gdstk, klayout, numpy, scipy, spicelib, pytest and matplotlib, ngspice, Magic,
-KLayout, pdftotext (poppler-utils) and the IHP SG13G2 kit under `$PDK_ROOT`. The Makefile sets `PDK=ihp-sg13g2`.
+The project needs Python 3.11 with venv (the Makefile installs gdstk, klayout, numpy, scipy, spicelib, pytest and
+matplotlib into build/venv), ngspice, Magic, KLayout, pdftotext (poppler-utils) and the IHP SG13G2 kit under
+`$PDK_ROOT`. The Makefile sets `PDK=ihp-sg13g2`.
 
 Sign-off is the machine's `signoff` command. Only a run whose last line reads SIGNOFF PASS is signed off. A run that
 ends SIGNOFF OPEN has failed items that are all listed in signoff/pending, the one list of what is not met or not built.
