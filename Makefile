@@ -12,14 +12,23 @@ export PYTHONPATH := src
 
 all: extract tank
 
-# The environment is rebuilt whenever pyproject.toml differs from the copy kept inside it
+# The environment is made again when pyproject.toml differs from the copy kept inside it or its Python is gone.
+# Its own python3.11 comes first on the PATH and is skipped as a base, since the rebuild removes it. A Python without
+# ensurepip (Debian 12's python3.11 on Debian 13) takes pip from Debian's python3-pip-whl.
+PIP_WHEEL = $(lastword $(sort $(wildcard /usr/share/python-wheels/pip-*.whl)))
+
 venv:
-	@cmp -s pyproject.toml $(VENV)/pyproject.toml || { \
+	@cmp -s pyproject.toml $(VENV)/pyproject.toml && $(PYTHON) -c 'import gdstk, klayout.db' 2>/dev/null || { \
 	    base=$$(for candidate in $$(which -a python3.11); do \
-	        $$candidate -c 'import venv, ensurepip' 2>/dev/null && { echo $$candidate; break; }; done); \
-	    [ -n "$$base" ] || { echo "make: no Python 3.11 with venv and ensurepip (Debian: python3.11-venv)"; exit 1; }; \
+	        case $$candidate in $(CURDIR)/$(VENV)/*) continue;; esac; \
+	        $$candidate -c 'import venv' 2>/dev/null && { echo $$candidate; break; }; done); \
+	    [ -n "$$base" ] || { echo "make: no Python 3.11 with venv (Debian: python3.11-venv)"; exit 1; }; \
 	    echo "make: $(VENV) from $$base"; \
-	    rm -rf $(VENV) && $$base -m venv $(VENV) && \
+	    rm -rf $(VENV) && \
+	    if $$base -c 'import ensurepip' 2>/dev/null; then $$base -m venv $(VENV); \
+	    elif [ -n "$(PIP_WHEEL)" ]; then $$base -m venv --without-pip $(VENV) && \
+	        $(PYTHON) $(PIP_WHEEL)/pip install -q --disable-pip-version-check --no-index $(PIP_WHEEL); \
+	    else echo "make: $$base has no ensurepip, and no pip wheel is in /usr/share/python-wheels"; exit 1; fi && \
 	    $(PYTHON) -m pip install -q --disable-pip-version-check -e '.[test]' && \
 	    cp pyproject.toml $(VENV)/pyproject.toml; }
 
@@ -37,7 +46,7 @@ tank: venv
 
 # Refresh the committed schematics and the spiral model from a fresh build
 views: gallery
-	cp build/cells/spiral_*.spice cells/
+	cp build/cells/*.spice cells/
 	cp build/models/inductor2.spice models/
 
 test: venv

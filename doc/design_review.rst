@@ -582,9 +582,9 @@ the change, by ``python3 -m dubtank.layout.xor`` on each pair.
      - Tried as a new user would, a system python3 that refuses pip installs (PEP 668, Debian's Python 3.13 here)
        stopped ``.ci/run`` at its first pip command.
      - high
-     - ``make`` and ``make check`` create build/venv from the first ``python3.11`` with venv and ensurepip, install
-       the project from pyproject.toml into it and run every target there. ``.ci/run`` keeps only apt installs
-       (poppler-utils, python3.11-venv when missing).
+     - ``make`` and ``make check`` create build/venv from the first ``python3.11`` with venv, install the project
+       from pyproject.toml into it and run every target there. ``.ci/run`` keeps only apt installs (poppler-utils,
+       and Python 3.11 when missing; see V2).
      - A clean clone's ``.ci/run`` with an empty HOME and a PATH whose python3 refuses pip (doc/ci_time.md).
    * - S2
      - A planted fault could miss its copy of the code
@@ -629,3 +629,99 @@ the change, by ``python3 -m dubtank.layout.xor`` on each pair.
        included, and the files are equal byte for byte but for the time stamps of the library and the cell. The
        four planted faults were re-based to the new code.
      - The XOR run above; ``tests/test_xor.py`` for the XOR command; signoff's faults check (4 of 4 caught).
+
+An independent review of the set-up and the structure, run apart from their writing, read the diff, the new modules,
+the Makefile, ``.ci/run`` and the new tests, built the gallery at both commits, planted changes in copies, ran the
+kit's DRC deck on small layouts drawn with the helpers and simulated apt installs. It did not run ``make check`` or
+signoff. Its findings are V1 to V11.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 12 28 7 26 22
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The environment removed its own base
+     - build/venv/bin comes first on the PATH, so the first rebuild after a change of pyproject.toml took
+       build/venv/bin/python3.11 as its base, removed it and stopped with Error 127.
+     - medium
+     - The rule skips candidates inside build/venv.
+     - Run: a stale copy of pyproject.toml in build/venv, then ``make venv``, rebuilt from the system's Python.
+   * - V2
+     - No Python 3.11 by apt on Debian 13
+     - Debian 13 offers Python 3.13 only, so the fallback ``apt-get install python3.11 python3.11-venv`` could not
+       work. Debian 12's python3.11-venv needs python3-distutils, which needs a python3 below 3.12.
+     - medium
+     - Where apt has no python3.11-venv, ``.ci/run`` adds Debian 12 at pin priority 100 and installs python3.11
+       and python3-pip-whl, and the Makefile makes a base without ensurepip with ``--without-pip`` and installs pip
+       from Debian's pip wheel.
+     - Runs: ``apt-get -s install python3.11 python3-pip-whl`` on a copy of the package status without Python 3.11
+       resolves (python3.11-venv does not), and ``make venv`` with a python3.11 whose ensurepip is hidden builds a
+       working environment. A real install on a fresh Debian 13 machine was not run.
+   * - V3
+     - A lost base Python was not noticed
+     - With the base Python gone, ``make test`` failed with Error 127 rather than making the environment again.
+     - low
+     - The rule also rebuilds when the environment's Python cannot import gdstk and klayout.
+     - Run: the environment's python3.11 link removed, then ``make venv``.
+   * - V4
+     - Cnt.b1 missing from contact arrays
+     - A 2 um pad gave a 6 by 6 contact array at 0.18 um, which the kit's deck flags under Cnt.b1 (0.20 um in an
+       array of more than 4 rows and 4 columns, in one direction).
+     - medium
+     - A cut rule carries its array space and count from the kit's table (Cnt.b1, Cnt.b1_nr), and an array past
+       the count spreads its columns.
+     - ``tests/test_draw.py`` (4 by 4, 5 by 4 and 4 by 5 keep 0.18 um; 5 by 5 and 6 by 6 spread the columns).
+   * - V5
+     - A tie shorter than its pin
+     - A 300 nm tie drew its 1 um pin beyond the Metal1 and too little Activ and pSD for Act.d and pSD.k.
+     - low
+     - A tie shorter than its pin is refused.
+     - ``tests/test_draw.py`` (1000 nm drawn, 995 nm refused).
+   * - V6
+     - Contacts off the grid
+     - A 365 nm strip put its contacts at x = 102 nm.
+     - low
+     - The inset is snapped down to the grid before the enclosure check.
+     - ``tests/test_draw.py``.
+   * - V7
+     - A port's width was not checked across its metal
+     - The every-cell test took either side of the pin, so LB with the stub's length (2 um) as its width passed.
+     - low
+     - The width must equal the pin's size along an axis where the metal ends at both of the pin's edges.
+     - ``tests/test_gallery.py`` (LB at 2 um, VSS at 1 um and LB 5 nm too wide each fail).
+   * - V8
+     - A new cell could miss signoff
+     - Nothing tied the gallery's cells to signoff/gallery.toml, and ``make views`` copied ``spiral_*`` only.
+       Found by reasoning.
+     - medium
+     - A test holds the two lists equal and each cell under a ``[[rebuilt]]`` pattern with a committed schematic;
+       ``make views`` copies every built schematic.
+     - ``tests/test_gallery.py``.
+   * - V9
+     - The extracted netlist typed its own pins
+     - ``extracted()`` wrote LA, LB and VSS apart from the ports. Found by reasoning.
+     - low
+     - The extracted netlist takes its pins from the design's ports, in the schematic's order.
+     - ``tests/test_gallery.py`` and signoff's pex and spec checks of the gallery.
+   * - V10
+     - Loose parameters on the draw command
+     - ``w=inf`` ended in a traceback and ``s=nan`` passed the number check; integers arrived as floats; the cell
+       name was used unchecked as a file and subcircuit name (``../x``).
+     - low
+     - Values read as integers, then numbers, then text. A spiral refuses a size that is not finite, and a cell name
+       must be a letter or underscore followed by letters, digits or underscores.
+     - ``tests/test_gallery.py`` and ``tests/test_spiral.py``.
+   * - V11
+     - No lasting guard that the spirals stay as drawn
+     - With the tie moved 28 um away the whole suite still passed.
+     - low
+     - tests/cases/gallery_digest.txt, generated by tests/cases/gallery_digest.py, holds each gallery cell's merged
+       shapes per layer (count, area, extent and a hash) and its labels. Built from the GDS of commit 5614562 it
+       equals the committed file.
+     - ``tests/test_gallery.py`` (the digest, and an Activ moved by 5 nm that changes exactly its line).

@@ -19,8 +19,16 @@ def substrate(stack):
 
 def load_bench(name):
     """A script of benches/ as a module, since benches/ is not a package."""
-    path = Path(__file__).resolve().parents[1] / "benches" / f"{name}.py"
-    spec = importlib.util.spec_from_file_location(f"bench_{name}", path)
+    return _load_script(Path(__file__).resolve().parents[1] / "benches" / f"{name}.py", f"bench_{name}")
+
+
+def load_case(name):
+    """A generator script of tests/cases/ as a module."""
+    return _load_script(Path(__file__).resolve().parent / "cases" / f"{name}.py", f"case_{name}")
+
+
+def _load_script(path, module_name):
+    spec = importlib.util.spec_from_file_location(module_name, path)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module

@@ -7,7 +7,7 @@ from dubtank.layout.draw import CutRule, DrawError, Port
 
 def test_rules_come_from_the_kit():
     assert draw.topvia2() == CutRule("TopVia2", 900, 1060, 500, "TV2.a, TV2.b, TV2.c, TV2.d")
-    assert draw.contact() == CutRule("Cont", 160, 180, 70, "Cnt.a, Cnt.b, Cnt.c")
+    assert draw.contact() == CutRule("Cont", 160, 180, 70, "Cnt.a, Cnt.b, Cnt.c, Cnt.b1", 200, 4)
 
 
 def test_unknown_rule_name_fails():
@@ -45,6 +45,25 @@ def test_via_array_keeps_its_enclosure_at_the_smallest_pad():
         draw.via_array(0, 0, smallest, smallest - 5, rule)
 
 
+def spaces(boxes):
+    """Column and row spaces in nm of an array of 160 nm cuts, and its column and row counts."""
+    xs = sorted({box[0] for box in boxes})
+    ys = sorted({box[1] for box in boxes})
+    return ({b - a - 160 for a, b in zip(xs, xs[1:])}, {b - a - 160 for a, b in zip(ys, ys[1:])}, len(xs), len(ys))
+
+
+def test_large_contact_array_spreads_its_columns():
+    # 6 by 6 at Cnt.b would break Cnt.b1, so the columns take 200 nm and fit 5; the rows keep 180 nm
+    assert spaces(draw.via_array(0, 0, 2000, 2000, draw.contact())) == ({200}, {180}, 5, 6)
+
+
+def test_array_rule_starts_past_four_by_four():
+    assert spaces(draw.via_array(0, 0, 1500, 1500, draw.contact())) == ({180}, {180}, 4, 4)
+    assert spaces(draw.via_array(0, 0, 1840, 1500, draw.contact())) == ({180}, {180}, 5, 4)
+    assert spaces(draw.via_array(0, 0, 1500, 1840, draw.contact())) == ({180}, {180}, 4, 5)
+    assert spaces(draw.via_array(0, 0, 1700, 1700, draw.contact())) == ({200}, {180}, 4, 5)
+
+
 # CONTACT ROWS AND TIES
 
 def test_contact_column_by_hand():
@@ -63,12 +82,24 @@ def test_contact_column_below_its_enclosure_fails():
         draw.contact_column(0, 0, 360, 355, rule)
 
 
+def test_contact_column_stays_on_the_grid():
+    boxes = draw.contact_column(0, 0, 365, 1040, draw.contact())
+    assert all(value % 5 == 0 for box in boxes for value in box)
+    assert boxes[0] == (100, 100, 260, 260)
+
+
 def test_substrate_tie_layers_and_port():
     shapes, port = draw.substrate_tie(1000, 0, 10000, 360, 100, draw.contact())
     layers = [(shape.layer, shape.datatype) for shape in shapes if hasattr(shape, "points")]
     assert layers.count((6, 0)) == 29
     assert {(1, 0), (14, 0), (8, 0), (8, 2)} <= set(layers)
     assert port == Port("VSS", "Metal1", 1.18, 5.0, 0.36, "ground")
+
+
+def test_tie_shorter_than_its_pin_fails():
+    draw.substrate_tie(0, 0, 1000, 360, 100, draw.contact())
+    with pytest.raises(DrawError, match="shorter than its 1000 nm pin"):
+        draw.substrate_tie(0, 0, 995, 360, 100, draw.contact())
 
 
 def test_tie_implant_below_its_rule_fails():

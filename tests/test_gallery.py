@@ -1,16 +1,23 @@
 import json
+import tomllib
 from dataclasses import replace
+from fnmatch import fnmatch
+from pathlib import Path
 
+import gdstk
 import klayout.db as kdb
 import pytest
 
+from conftest import load_case
 from dubtank import gallery
 from dubtank.inductor.geometry import GRID_NM
 from dubtank.layout import gds
 from dubtank.layout.draw import Port
 from dubtank.layout.layers import LAYERS
 from dubtank.layout.measure import MeasureError
-from dubtank.layout.spiral import write_spiral_gds
+from dubtank.layout.spiral import spiral_cell, write_spiral_gds
+
+ROOT = Path(__file__).resolve().parents[1]
 
 
 def test_built_gallery_passes(tmp_path, capsys):
@@ -85,6 +92,17 @@ def test_drawn_geometry_reads_back(tmp_path):
 
 # EVERY GALLERY CELL
 
+def across(pin, metal):
+    """The pin's sizes in nm along each axis where the metal ends at both of the pin's edges."""
+    axes = (
+        (pin.width(), kdb.Box(pin.left - 5, pin.bottom, pin.left, pin.top),
+         kdb.Box(pin.right, pin.bottom, pin.right + 5, pin.top)),
+        (pin.height(), kdb.Box(pin.left, pin.bottom - 5, pin.right, pin.bottom),
+         kdb.Box(pin.left, pin.top, pin.right, pin.top + 5)),
+    )
+    return [size for size, *sides in axes if all((metal & kdb.Region(side)).is_empty() for side in sides)]
+
+
 def port_problems(path, ports):
     """Ports whose pin, label or metal the GDS lacks, and labelled pins that are no port."""
     layout, top = gds.load(path)
@@ -101,10 +119,12 @@ def port_problems(path, ports):
             problems.append(f"{port.name}: {len(pins)} pins on {port.layer}.pin at its position")
             continue
         pin = pins[0].bbox()
-        if round(port.width * 1000) not in (pin.width(), pin.height()):
-            problems.append(f"{port.name}: pin {pin.width()} by {pin.height()} nm, width {port.width} um")
-        if not (kdb.Region(pin) - region(port.layer)).is_empty():
+        metal = region(port.layer)
+        if not (kdb.Region(pin) - metal).is_empty():
             problems.append(f"{port.name}: pin not on {port.layer}")
+        if round(port.width * 1000) not in across(pin, metal):
+            problems.append(f"{port.name}: width {port.width} um, but the metal is {across(pin, metal)} nm across "
+                            f"its pin")
         index = layout.find_layer(*LAYERS[f"{port.layer}.text"])
         texts = kdb.Texts() if index is None else kdb.Texts(top.begin_shapes_rec(index))
         if not any(text.string == port.name and pin.contains(text.bbox().center()) for text in texts.each()):
@@ -159,7 +179,11 @@ def test_port_check_finds_a_moved_port_and_a_missing_one(built):
     assert port_problems(path, (la, replace(lb, layer="TopMetal2"), vss)) == [
         "LB: 0 pins on TopMetal2.pin at its position"]
     assert port_problems(path, (la, replace(lb, width=lb.width + 0.005), vss)) == [
-        "LB: pin 10000 by 2000 nm, width 10.005 um"]
+        "LB: width 10.005 um, but the metal is [10000] nm across its pin"]
+    assert port_problems(path, (la, replace(lb, width=2), vss)) == [
+        "LB: width 2 um, but the metal is [10000] nm across its pin"]
+    assert port_problems(path, (la, lb, replace(vss, width=1))) == [
+        "VSS: width 1 um, but the metal is [360] nm across its pin"]
     assert port_problems(path, (la, lb)) == ["labelled but no port: VSS"]
     assert port_problems(path, (la, lb, vss, Port("OUT", "Metal1", vss.x, vss.y, vss.width, "output"))) == [
         "OUT: no label on Metal1.text in its pin"]
@@ -168,6 +192,27 @@ def test_port_check_finds_a_moved_port_and_a_missing_one(built):
 def test_port_check_of_a_missing_layout_fails(tmp_path):
     with pytest.raises(ValueError, match="cannot be opened"):
         port_problems(tmp_path / "none.gds", ())
+
+
+# DRAWN AS BEFORE
+
+def test_gallery_is_drawn_as_its_digest_says():
+    digest = load_case("gallery_digest")
+    assert digest.gallery_digest() == digest.OUTPUT.read_text()
+
+
+def test_digest_sees_a_moved_tie(tmp_path):
+    digest = load_case("gallery_digest")
+    spiral = gallery.spirals()["spiral_sq_typ"]
+    lib = gdstk.Library(unit=1e-9, precision=1e-9)
+    cell = spiral_cell(spiral, "spiral_sq_typ", lib).cell
+    for polygon in cell.polygons:
+        if (polygon.layer, polygon.datatype) == (1, 0):
+            polygon.translate(-5, 0)
+    lib.write_gds(str(tmp_path / "moved.gds"))
+    moved = digest.digest_lines("spiral_sq_typ", tmp_path / "moved.gds")
+    assert [line for line in moved if line not in digest.OUTPUT.read_text()] == [
+        line for line in moved if line.startswith("spiral_sq_typ 1/0 ")]
 
 
 # ONE CELL BY GENERATOR AND PARAMETERS
@@ -182,13 +227,32 @@ def test_draw_builds_any_generator_from_its_parameters(tmp_path, capsys):
     assert port_problems(tmp_path / "gds" / "l_tank.gds", gallery.cell("spiral_sq_typ").draw().ports) == []
 
 
+def test_parameters_read_as_integers_numbers_or_text():
+    assert gallery.parse_params(["n=2", "w=10.5", "shape=square", "s=5e0", "note=a=b"]) == {
+        "n": 2, "w": 10.5, "shape": "square", "s": 5.0, "note": "a=b"}
+    assert isinstance(gallery.parse_params(["n=2"])["n"], int)
+
+
+def test_gallery_and_signoff_list_the_same_cells():
+    config = tomllib.loads((ROOT / "signoff/gallery.toml").read_text())
+    assert config["library"]["cells"] == list(gallery.CELLS)
+    for name in gallery.CELLS:
+        assert any(fnmatch(f"cells/{name}.spice", rebuilt["committed"]) for rebuilt in config["rebuilt"]), name
+        assert (ROOT / f"cells/{name}.spice").is_file(), name
+
+
 @pytest.mark.parametrize("args, message", [
     (["nokind", "x", "n=2"], "no generator 'nokind'; the generators are spiral"),
     (["spiral", "x", "shape=square", "n=2", "w=10", "s=5"], "missing a required argument: 'd_in'"),
-    (["spiral", "x", "shape=square", "n=2", "w=10", "s=5", "d_in=60", "turns=3"], "got an unexpected keyword argument 'turns'"),
+    (["spiral", "x", "shape=square", "n=2", "w=10", "s=5", "d_in=60", "turns=3"],
+     "got an unexpected keyword argument 'turns'"),
     (["spiral", "x", "shape=square", "n=2", "w=1.995", "s=5", "d_in=60"], "TM2.a"),
     (["spiral", "x", "shape=square", "n", "w=10", "s=5", "d_in=60"], "'n' is not key=value"),
-    (["spiral", "x", "shape=square", "n=two", "w=10", "s=5", "d_in=60"], "n = 'two' is not a number"),
+    (["spiral", "x", "shape=square", "n=two", "w=10", "s=5", "d_in=60"], "n = 'two' is not a finite number"),
+    (["spiral", "x", "shape=square", "n=2", "w=inf", "s=5", "d_in=60"], "w = inf is not a finite number"),
+    (["spiral", "x", "shape=square", "n=2", "w=10", "s=nan", "d_in=60"], "s = nan is not a finite number"),
+    (["spiral", "../x", "shape=square", "n=2", "w=10", "s=5", "d_in=60"], "cell name '../x' is not a letter"),
+    (["spiral", "2x", "shape=square", "n=2", "w=10", "s=5", "d_in=60"], "cell name '2x' is not a letter"),
 ])
 def test_draw_refuses_a_wrong_request(tmp_path, capsys, args, message):
     assert gallery.main(["draw"] + args + ["--out", str(tmp_path)]) == 1

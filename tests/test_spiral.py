@@ -64,9 +64,9 @@ def test_negative_size_is_refused(field):
 
 
 @pytest.mark.parametrize("field", ["n", "w", "s", "d_in"])
-@pytest.mark.parametrize("value", ["10", True, None])
-def test_size_that_is_no_number_is_refused(field, value):
-    with pytest.raises(GeometryError, match=f"{field} = .* is not a number"):
+@pytest.mark.parametrize("value", ["10", True, None, float("inf"), float("nan")])
+def test_size_that_is_no_finite_number_is_refused(field, value):
+    with pytest.raises(GeometryError, match=f"{field} = .* is not a finite number"):
         square(**{field: value})
 
 

@@ -1,6 +1,7 @@
 import argparse
 import inspect
 import json
+import re
 import sys
 from pathlib import Path
 
@@ -41,6 +42,9 @@ def design(kind, name, params):
     """The design object of a generator by name, from its parameters (sizes in um)."""
     if kind not in GENERATORS:
         raise GalleryError(f"no generator {kind!r}; the generators are {', '.join(GENERATORS)}")
+    if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", name):
+        raise GalleryError(f"cell name {name!r} is not a letter or underscore followed by letters, digits or "
+                           f"underscores")
     try:
         inspect.signature(GENERATORS[kind]).bind(name, **params)
     except TypeError as error:
@@ -104,7 +108,8 @@ def extract(out):
         path = out / "gds" / f"{name}.gds"
         try:
             spiral = measure(path).spiral()
-            text = subckt.extracted(name, spiral, stack, substrate, EXTRACTOR, path)
+            pins = [port.name for port in cell(name).draw().ports]
+            text = subckt.extracted(name, spiral, stack, substrate, EXTRACTOR, path, pins)
         except (MeasureError, GeometryError, ModelError, OSError) as error:
             failures += 1
             print(f"FAIL {name}: {error}")
@@ -143,16 +148,18 @@ def remeasure(out):
 
 
 def parse_params(pairs):
-    """key=value pairs as a generator's parameters; a value that reads as a number is one."""
+    """key=value pairs as a generator's parameters; a value that reads as an integer or a number is one."""
     params = {}
     for pair in pairs:
         key, equals, value = pair.partition("=")
         if not equals or not key:
             raise GalleryError(f"{pair!r} is not key=value")
-        try:
-            params[key] = float(value)
-        except ValueError:
-            params[key] = value
+        for kind in (int, float, str):
+            try:
+                params[key] = kind(value)
+                break
+            except ValueError:
+                continue
     return params
 
 

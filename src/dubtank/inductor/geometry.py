@@ -37,8 +37,8 @@ class Spiral:
             raise GeometryError(f"shape {self.shape!r} is not one of {', '.join(SHAPES)}")
         for name in ("n", "w", "s", "d_in"):
             value = getattr(self, name)
-            if isinstance(value, bool) or not isinstance(value, numbers.Real):
-                raise GeometryError(f"{name} = {value!r} is not a number")
+            if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+                raise GeometryError(f"{name} = {value!r} is not a finite number")
         quarters = self.n * 4
         if abs(quarters - round(quarters)) > 1e-9 or self.n < 1:
             raise GeometryError(f"n = {self.n} must be a multiple of 0.25 and at least 1")

@@ -1,4 +1,4 @@
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import gdstk
 
@@ -7,6 +7,7 @@ from dubtank.kit import drc_rule
 from dubtank.layout.layers import LAYERS, pin_box
 
 DIRECTIONS = ("inout", "input", "output", "supply", "ground")
+TIE_PIN_NM = 1000
 
 
 class DrawError(ValueError):
@@ -41,12 +42,17 @@ class Drawn:
 
 @dataclass(frozen=True)
 class CutRule:
-    """A square cut (contact or via) with its size, space and least enclosure in nm, and the rules they came from."""
+    """A square cut (contact or via) with its size, space and least enclosure in nm, and the rules they came from.
+
+    An array of more than array_count rows and columns needs array_space in one direction (Cnt.b1, V1.b1).
+    """
     layer: str
     size: int
     space: int
     enclosure: int
     rules: str
+    array_space: int = 0
+    array_count: int = 0
 
     @property
     def pitch(self):
@@ -57,12 +63,19 @@ def _nm(rule):
     return round(drc_rule(rule) * 1000)
 
 
-def cut_rule(layer, size_rule, space_rule, *enclosure_rules):
-    """A cut's rule from the kit's rule table, by rule name; the enclosure is the largest of those named."""
+def cut_rule(layer, size_rule, space_rule, *enclosure_rules, array_rule=None):
+    """A cut's rule from the kit's rule table, by rule name; the enclosure is the largest of those named.
+
+    array_rule names the space in a large array, whose row count the table holds under the same name with _nr.
+    """
     if not enclosure_rules:
         raise DrawError(f"{layer}: no enclosure rule named")
-    return CutRule(layer, _nm(size_rule), _nm(space_rule), max(_nm(rule) for rule in enclosure_rules),
-                   ", ".join((size_rule, space_rule) + enclosure_rules))
+    names = (size_rule, space_rule) + enclosure_rules
+    rule = CutRule(layer, _nm(size_rule), _nm(space_rule), max(_nm(name) for name in enclosure_rules), ", ".join(names))
+    if array_rule is None:
+        return rule
+    return replace(rule, rules=f"{rule.rules}, {array_rule}", array_space=_nm(array_rule),
+                   array_count=round(drc_rule(f"{array_rule}_nr")))
 
 
 def topvia2():
@@ -72,7 +85,7 @@ def topvia2():
 
 def contact():
     """Cont in Activ. Metal1's own enclosure, M1.c, is 0."""
-    return cut_rule("Cont", "Cnt.a", "Cnt.b", "Cnt.c")
+    return cut_rule("Cont", "Cnt.a", "Cnt.b", "Cnt.c", array_rule="Cnt.b1")
 
 
 def box(x0, y0, x1, y1):
@@ -90,25 +103,34 @@ def rect(corners, layer):
 def via_array(x0, y0, width, height, rule):
     """Boxes in nm of the largest array of cuts that fits a width by height pad at (x0, y0) with the rule's enclosure.
 
-    The array is centred on the pad, snapped down to the grid.
+    The array is centred on the pad, snapped down to the grid. Where the array rule applies, the columns take its
+    space and the rows keep the plain one.
     """
-    columns = (width - 2 * rule.enclosure + rule.space) // rule.pitch
-    rows = (height - 2 * rule.enclosure + rule.space) // rule.pitch
+    x_space = rule.space
+    columns = _count(width, x_space, rule)
+    rows = _count(height, rule.space, rule)
+    if rule.array_count and columns > rule.array_count and rows > rule.array_count:
+        x_space = rule.array_space
+        columns = _count(width, x_space, rule)
     if columns < 1 or rows < 1:
         raise DrawError(f"a {width} by {height} nm pad holds no {rule.layer} ({rule.rules})")
-    x_start = x0 + _centred(width, columns, rule)
-    y_start = y0 + _centred(height, rows, rule)
+    x_start = x0 + _centred(width, columns, x_space, rule)
+    y_start = y0 + _centred(height, rows, rule.space, rule)
     boxes = []
     for column in range(columns):
         for row in range(rows):
-            x = x_start + column * rule.pitch
+            x = x_start + column * (rule.size + x_space)
             y = y_start + row * rule.pitch
             boxes.append((x, y, x + rule.size, y + rule.size))
     return boxes
 
 
-def _centred(length, count, rule):
-    offset = (length - count * rule.size - (count - 1) * rule.space) // 2
+def _count(length, space, rule):
+    return (length - 2 * rule.enclosure + space) // (rule.size + space)
+
+
+def _centred(length, count, space, rule):
+    offset = (length - count * rule.size - (count - 1) * space) // 2
     return offset - offset % GRID_NM
 
 
@@ -119,6 +141,7 @@ def contact_column(x0, y0, width, length, rule):
     pitch while that inset still fits at the upper end.
     """
     inset = (width - rule.size) // 2
+    inset -= inset % GRID_NM
     if inset < rule.enclosure:
         raise DrawError(f"a {width} nm strip leaves {inset} nm beside {rule.layer}, below {rule.enclosure} nm "
                         f"({rule.rules})")
@@ -142,6 +165,8 @@ def substrate_tie(x0, y0, length, width, implant_margin, rule, net="VSS"):
     if implant_margin < least_margin:
         raise DrawError(f"pSD margin {implant_margin} nm is below pSD.c1 ({least_margin} nm)")
     length -= length % GRID_NM
+    if length < TIE_PIN_NM:
+        raise DrawError(f"a {length} nm tie is shorter than its {TIE_PIN_NM} nm pin")
     activ = (x0, y0, x0 + width, y0 + length)
     shapes = [
         rect(activ, "Activ"),
@@ -151,6 +176,6 @@ def substrate_tie(x0, y0, length, width, implant_margin, rule, net="VSS"):
     ]
     shapes += [rect(cut, rule.layer) for cut in contact_column(x0, y0, width, length, rule)]
     middle = y0 + length // 2 - (length // 2) % GRID_NM
-    shapes += pin_box("Metal1", (x0, middle - 500, x0 + width, middle + 500), net)
+    shapes += pin_box("Metal1", (x0, middle - TIE_PIN_NM // 2, x0 + width, middle + TIE_PIN_NM // 2), net)
     port = Port(net, "Metal1", (x0 + width / 2) / 1000, middle / 1000, width / 1000, "ground")
     return shapes, port

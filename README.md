@@ -14,11 +14,12 @@ is a square or octagonal spiral inductor on TopMetal2 with a TopMetal1 underpass
 `make views` refreshes the committed schematics in cells/ and the spiral model in models/ from a fresh build.
 `.ci/run` installs the system packages that CI needs, prints signoff/pending and runs `make check`.
 
-Both commands set up their own Python. They create build/venv from the first `python3.11` on the PATH that has venv
-and ensurepip (on Debian, the python3.11-venv package), install the project with its test extra from pyproject.toml
-into it and run every target there. The environment is made again whenever pyproject.toml changes. The system
-python3 is never installed into, so a python3 that refuses pip installs (PEP 668) does no harm. To use the library
-by hand, run `make venv` and put build/venv/bin first on the PATH.
+Both commands set up their own Python. They create build/venv from the first `python3.11` on the PATH that has venv,
+install the project with its test extra from pyproject.toml into it and run every target there. A python3.11 without
+ensurepip (Debian 12's on Debian 13, where `.ci/run` installs it) takes pip from Debian's python3-pip-whl. The
+environment is made again when pyproject.toml changes or its Python is gone. The system python3 is never installed
+into, so a python3 that refuses pip installs (PEP 668) does no harm. To use the library by hand, run `make venv` and
+put build/venv/bin first on the PATH.
 
 ## Packages
 
