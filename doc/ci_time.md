@@ -20,9 +20,16 @@ that may have only 2 cores, so `make check` must stay under about 100 CPU minute
 | `taskset -c 0,1 make check` in the same clone, after `rm -rf build` | 2 | 54.4 s | 78.0 s + 10.7 s |
 | `.ci/run` on a clean clone of commit b31afca, empty HOME | 8 | 34.2 s | 89.8 s + 11.3 s |
 | `.ci/run` on a clean clone of commit a0def1b, empty HOME | 8 | 40.7 s | 103.7 s + 12.6 s |
+| `.ci/run` on a clean clone of commit 8230780, empty HOME, python3 refusing pip installs, build/venv made by `make check` | 8 | 48.2 s | 94.4 s + 18.7 s |
+| `.ci/run` on a clean clone of commit 1806e8b, as above | 8 | 47.8 s | 99.5 s + 13.9 s |
+| `taskset -c 0,1 make check` in the same clone, after `rm -rf build`, with a new empty HOME | 2 | 61.9 s | 80.3 s + 11.2 s |
+| `.ci/run` on a clean clone of commit a119687, as above | 8 | 57.0 s | 110.4 s + 15.4 s |
+| `taskset -c 0,1 make check` in the same clone, after `rm -rf build`, with a new empty HOME | 2 | 53.9 s | 70.6 s + 10.2 s |
 
-The runs were made on 2026-12-25 on the development machine. Most of the time is signoff's DRC and LVS of the six
-gallery spirals and the re-runs under the planted faults. The only bench so far, spiral_ac, is one AC point per corner
-and takes well under a second a run, so whether signoff runs benches in parallel is not measured yet.
+The runs were made on 2026-12-25 on the development machine. From commit 8230780 on, `make check` also makes build/venv
+and installs the project and its packages from PyPI into it. The empty HOME holds no pip cache. `make venv` alone took
+18 s of wall time in the working tree at that commit. Most of the time is signoff's DRC and LVS of the six gallery
+spirals and the re-runs under the planted faults. The only bench so far, spiral_ac, is one AC point per corner and takes
+well under a second a run, so whether signoff runs benches in parallel is not measured yet.
 tests/test_q_invariant.py runs two ngspice decks of 60 spiral instances each and takes 5.7 to 6.3 s of CPU, ngspice
 included, when run alone under /usr/bin/time on the development machine.
