@@ -6,7 +6,7 @@ from dubtank.inductor.geometry import GRID_NM
 from dubtank.kit import drc_rule
 from dubtank.layout.layers import LAYERS, pin_box
 
-DIRECTIONS = ("inout", "input", "output", "supply", "ground")
+PORT_DIRECTIONS = ("inout", "input", "output", "supply", "ground")
 TIE_PIN_NM = 1000
 
 
@@ -25,12 +25,22 @@ class Port:
     direction: str
 
     def __post_init__(self):
-        if self.direction not in DIRECTIONS:
-            raise DrawError(f"port {self.name}: direction {self.direction!r} is not one of {', '.join(DIRECTIONS)}")
+        if self.direction not in PORT_DIRECTIONS:
+            raise DrawError(f"port {self.name}: direction {self.direction!r} is not one of "
+                            f"{', '.join(PORT_DIRECTIONS)}")
         if f"{self.layer}.pin" not in LAYERS:
             raise DrawError(f"port {self.name}: {self.layer} has no pin layer")
         if self.width <= 0:
             raise DrawError(f"port {self.name}: width {self.width} um must be positive")
+
+
+def port_pin(name, metal, pin, width, direction):
+    """The pin shape and label of a port over box pin (x0, y0, x1, y1) in nm, and the port at its centre.
+
+    width is the metal's width across the pin, in nm.
+    """
+    x0, y0, x1, y1 = pin
+    return pin_box(metal, pin, name), Port(name, metal, (x0 + x1) / 2000, (y0 + y1) / 2000, width / 1000, direction)
 
 
 @dataclass(frozen=True)
@@ -176,6 +186,6 @@ def substrate_tie(x0, y0, length, width, implant_margin, rule, net="VSS"):
     ]
     shapes += [rect(cut, rule.layer) for cut in contact_column(x0, y0, width, length, rule)]
     middle = y0 + length // 2 - (length // 2) % GRID_NM
-    shapes += pin_box("Metal1", (x0, middle - TIE_PIN_NM // 2, x0 + width, middle + TIE_PIN_NM // 2), net)
-    port = Port(net, "Metal1", (x0 + width / 2) / 1000, middle / 1000, width / 1000, "ground")
-    return shapes, port
+    pin, port = port_pin(net, "Metal1", (x0, middle - TIE_PIN_NM // 2, x0 + width, middle + TIE_PIN_NM // 2), width,
+                         "ground")
+    return shapes + pin, port

@@ -7,8 +7,8 @@ import numpy as np
 from dubtank.inductor import geometry
 from dubtank.kit import drc_rule
 from dubtank.layout import draw
-from dubtank.layout.draw import Drawn, Port, box, rect
-from dubtank.layout.layers import LAYERS, label, pin_box
+from dubtank.layout.draw import Drawn, box, rect
+from dubtank.layout.layers import LAYERS, label
 
 MARGIN_NM = 10000  # turns to the IND edge
 STUB_NM = 2000  # lead past the IND edge, where the ports are labelled
@@ -163,11 +163,6 @@ def underpass_crossings(spiral):
     return len(overlaps)
 
 
-def _port(name, layer, stub, width):
-    x0, y0, x1, y1 = stub
-    return Port(name, layer, (x0 + x1) / 2000, (y0 + y1) / 2000, width / 1000, "inout")
-
-
 def spiral_cell(spiral, name="spiral", lib=None):
     """Draw a spiral on TopMetal2 with its TopMetal1 underpass and a substrate tie.
 
@@ -199,8 +194,9 @@ def spiral_cell(spiral, name="spiral", lib=None):
         cell.add(rect(via, "TopVia2"))
 
     # PORTS
-    cell.add(*pin_box("TopMetal2", la_stub, "LA"))
-    cell.add(*pin_box("TopMetal1", lb_stub, "LB"))
+    la_shapes, la = draw.port_pin("LA", "TopMetal2", la_stub, w, "inout")
+    lb_shapes, lb = draw.port_pin("LB", "TopMetal1", lb_stub, w, "inout")
+    cell.add(*la_shapes, *lb_shapes)
     for pin, text in ((la_pin, "LA"), (lb_pin, "LB")):
         cell.add(rect(pin, "IND.pin"))
         cell.add(label("IND.text", ((pin[0] + pin[2]) / 2, (pin[1] + pin[3]) / 2), text))
@@ -218,8 +214,7 @@ def spiral_cell(spiral, name="spiral", lib=None):
 
     if lib is not None:
         lib.add(cell)
-    ports = (_port("LA", "TopMetal2", la_stub, w), _port("LB", "TopMetal1", lb_stub, w), ground)
-    return Drawn(cell, ports)
+    return Drawn(cell, (la, lb, ground))
 
 
 def write_spiral_gds(spiral, path, name="spiral"):
