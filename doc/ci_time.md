@@ -26,6 +26,7 @@ that may have only 2 cores, so `make check` must stay under about 100 CPU minute
 | `.ci/run` on a clean clone of commit a119687, as above | 8 | 57.0 s | 110.4 s + 15.4 s |
 | `taskset -c 0,1 make check` in the same clone, after `rm -rf build`, with a new empty HOME | 2 | 53.9 s | 70.6 s + 10.2 s |
 | `.ci/run` on a clean clone of commit 665e204, as above | 8 | 49.3 s | 109.7 s + 15.1 s |
+| `.ci/run` on a clean clone of commit 224b416, as above | 8 | 44.0 s | 94.6 s + 13.8 s |
 
 The runs were made on 2026-12-25 on the development machine. From commit 8230780 on, `make check` also makes build/venv
 and installs the project and its packages from PyPI into it. The empty HOME holds no pip cache. `make venv` alone took
