@@ -8,7 +8,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PYTHONPATH := src
 
-.PHONY: all venv gallery extract tank views test remeasure wideline signoff check study clean
+.PHONY: all venv gallery extract tank views test remeasure wideline ringcheck signoff check study clean
 
 all: extract tank
 
@@ -59,11 +59,15 @@ remeasure: gallery
 wideline: gallery
 	$(PYTHON) -m dubtank.rules.wide_line build/gds/*.gds
 
+# Our own check that a closed tie ring with Cont surrounds each device group a gallery cell names
+ringcheck: gallery
+	$(PYTHON) -m dubtank.gallery ringcheck --out build
+
 signoff: extract
 	signoff run signoff/gallery.toml
 	signoff run signoff/vco_core.toml
 
-check: test remeasure wideline signoff
+check: test remeasure wideline ringcheck signoff
 
 # The generated notes of doc/; the optimiser study gates nothing
 study: venv

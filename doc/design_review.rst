@@ -1,10 +1,10 @@
 Design review
 =============
 
-This is the review table of dubtank, and it is kept with the design. Every finding of the design review of the
-architecture and of the second review below has a row with the case that fails, its severity, the fix and the test or
-run that covers it. Where a part is not built yet, the row names the part and the ``signoff/pending`` key that holds it
-open, and the row is updated together with the part that closes it.
+This is the review table of dubtank, and it is kept with the design. Every finding of the first four reviews of the
+architecture (R1 to R26, and S1 to S5 of the second review) has a row with the case that fails, its severity, the fix
+and the test or run that covers it. Where a part is not built yet, the row names the part and the ``signoff/pending``
+key that holds it open, and the row is updated together with the part that closes it.
 
 Findings R1 to R12
 ------------------
@@ -206,6 +206,190 @@ simulated. The rules for S1, S2, S4 and S5 are written in ``doc/vco_core.md``.
      - Planned. That rule applies only to the common frequency range. Every other figure prints the least minimum and
        the greatest maximum. This is tested with unequal values in both orders for swing and tail current.
      - Not built. ``unbuilt:datasheet``.
+
+Third and fourth reviews, R13 to R26
+------------------------------------
+
+The third review read the requirements and what the plan had changed since the second review, which was coupling the
+pair through capacitors, biasing its bases and holding the trim switches off. The fourth read the changes that followed
+two probes (the amplitude loop, the two rows per figure of the specification and the budgets). The fourth reviewer
+simulated nothing, and its figures are hand calculations on the probes' numbers. R17 and R18 come from the two probes after the third review, and R24
+to R26 from a third probe that exercised the loop at every corner and at both ends of the trim range. The figures of
+these probes are the architecture's, and the probes are not part of this repository. No requirement or limit of the
+specification was eased. R13, R15 and R23 were superseded later by the constant plate bias of R49, and their rows give
+the fix that holds now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 12 28 7 26 22
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R13
+     - Gate of an off switch above its rating (superseded by R49)
+     - The plan pulled the plates of an off bit to VDD, which is 1.26 V at the fast corner. Adding 0.51 V of
+       single-ended amplitude gives 1.77 V from gate to plate, more than the 1.65 V that section 2.1 of the process
+       specification allows.
+     - high
+     - The review asked for a mid-level VM of about 0.6 V (between A - 0.2 V and 1.65 V - A). R49 replaced it. Both
+       plates of every bit now stay at VM whether the bit is on or off, held through rhigh of about 100 kohm, with
+       no pull-down and no pulse. A follower on VDD sets VM near 0.30 V at tt and within 0.25 to 0.34 V at the other
+       corners. No plate may fall below -0.2 V (R57), and our own row compares the largest VGS, VGD and VDS of each
+       MOS with the rating.
+     - Not built yet. Held open by ``unbuilt:plate_bias``, ``unbuilt:trim_cell``, ``unbuilt:coarse_bank``,
+       ``unbuilt:fine_bank`` and ``unbuilt:mos_stress``.
+   * - R14
+     - Fixed VB leaves the tail no headroom when cold
+     - VBE reaches 0.88 V at -40 C. Fed from a branch on VDD at 1.14 V, VB can be no higher than 0.99 V, and with VB
+       near 1.1 V the tail keeps just 0.11 to 0.2 V at fs_capwcs, too little to hold the mirror in saturation. A
+       higher VB lifts the fast corner's VCE by as much.
+     - medium
+     - A replica npn13G2, stacked on a diode-connected sg13_lv_nmos copy of the tail and supplied from VTANK, sets VB
+       one VBE above that copy. The tail then keeps about the copy's drop at every temperature. This branch belongs
+       to the bias mirror cell, and the tune bench reports the tail's lowest VDS next to VCE.
+     - Not built yet. Held open by ``unbuilt:base_bias`` and ``unbuilt:tail_mirror``.
+   * - R15
+     - Slow plates corrupt the code sweep (superseded by R49)
+     - The coarse MSB's 0.45 pF behind a 100 kohm hold settles with 45 ns. Stepping K sooner than about five of these
+       makes f(64) read above f(63), so monotonic fails falsely and the swapped-bit fault can be masked. Waiting
+       200 ns at each of the 128 codes adds 26 us of simulation, far past what the tune run may cost.
+     - high
+     - The review's fix (a bias device per bit and side, sized for loss and settling, and a wait of five time
+       constants) was replaced by R49. With the constant plate bias of R13 the plates keep one DC level in both
+       states. The bench's bit drivers switch at a differential zero crossing of the tank (R50). The switch's channel
+       charge is either cancelled by half-size dummy switches or waited out after coarse_3 and coarse_2 open (R52).
+       In CI, ten codes, those where the latest slow sweep strays furthest, are each settled at tt and compared with
+       the stepped reading (R55). Outside CI a slow sweep at tt, slow and fast settles every code, and each of its
+       frequencies must match the tune run's within a tenth of the smallest step.
+     - Not built yet. Held open by ``unbuilt:plate_bias``, ``unbuilt:coarse_bank``, ``unbuilt:fine_bank``,
+       ``vco_core:spec:monotonic`` and ``fault:trim_msb_lsb_swapped``.
+   * - R16
+     - Emitter fault cannot be built for an odd Nx
+     - Halving an Nx of 1 or 3 asks the kit for 0.5 or 1.5, which it refuses. The fault would then fail for a
+       reason that has nothing to do with the design.
+     - medium
+     - The pair is built from repeated npn13G2 instances, an even count on each side, and emitter_halved.patch
+       deletes half the instances of each side in both the schematic and the layout.
+     - Part done. The HBT pair generator takes an even number of npn13G2 per side from 2 to 8 and refuses an odd one
+       (``check_request`` in ``src/dubtank/layout/hbt.py``), with ``tests/test_hbt.py``. signoff drc and lvs pass
+       hbt_pair_min, hbt_pair_typ and hbt_pair_max, run on the working tree of this change. The fault is held open
+       by ``fault:emitter_halved``.
+   * - R17
+     - No run at the corners
+     - Each binding row carried samples = 30 without corners. In a probe configuration signoff ran such a row as 30
+       mismatch samples at tt alone, so the slow, fast, sf and fs corners were never simulated. The same probe
+       showed a fault re-running all of its row's runs without stopping early.
+     - high
+     - Every binding figure has two rows, one at the five corners and one (_mc) with the 30 samples at the typical
+       corner. Faults first named corner rows at 5 runs each. Since R51 each fault targets an own row at the single
+       corner where it is most visible, so the three faults add 3 runs.
+     - Part done. The locked specification, ``signoff/vco_core.limits.toml``, holds a corner row and an _mc row for
+       each of the nine binding figures. The runs come with the tune bench and are held open by the
+       ``vco_core:spec:*`` rows. The fault rows are held open by ``fault:trim_msb_lsb_swapped``,
+       ``fault:emitter_halved`` and ``fault:spiral_turns_rounded_down``.
+   * - R18
+     - No fixed tail current fits both ends
+     - With the replica bias, the tank's parallel resistance per side ranges from 212 ohm to 839 ohm over the five
+       corners. The probe's swing was 0.659 Vpp at slow and 2.86 Vpp at fast, where VCE reached 1.470 V, and a 1:16
+       mirror raised that VCE to 1.553 V. Whatever fixed tail is chosen, swing or VCE loses its 20% margin.
+     - medium
+     - An amplitude loop sets the tail current. Peak detectors on the base nodes are measured against a replica
+       detector biased at the averaged DC of the bases (R21, R24), and an integrator steers the tail through the
+       bias mirror. The review's 1 Vpp target became about 0.85 Vpp, sized from the worst code and corner (R23).
+     - Not built yet. Held open by ``unbuilt:amplitude_loop``, ``vco_core:spec:swing`` and
+       ``vco_core:spec:vce_peak``.
+   * - R19
+     - The loop is too slow to settle at each code
+     - A loop with 60 degrees of phase margin at the fast corner, where the envelope pole is near 3 ns, settles in
+       about 90 ns at the slow corner. The tune run can spend only 2 to 3 ns waiting at each code, and a full wait at
+       every code would cost 570 to 760 CPU-s a run.
+     - high
+     - The tune run waits for the loop once after its first start-up and then steps the codes while the loop tracks.
+       Since R27 both start-ups are in the tune run, and the lock's startup rows read tune.t90_ns. Waits for the loop
+       end when the deck's envelope and residue checks pass (R53). Outside CI a slow sweep settles every code and
+       must match the tune run within a tenth of the smallest step, and CI runs the ten-code check of R55.
+     - Not built yet. Held open by ``unbuilt:amplitude_loop``, ``vco_core:spec:startup`` and
+       ``vco_core:spec:monotonic``.
+   * - R20
+     - Start-up at full tail current overstresses the pair
+     - The fast corner started at 1.85 to 2.26 mA, while 1.76 mA had already given 1.553 V of VCE, so for roughly
+       10 ns of each power-up VCE exceeded 1.5 V. No bench looked at stress while the core started.
+     - high
+     - The start current is held under the level that the fast corner tolerates (about 1.5 mA in the probe), and the
+       loop adds current where the tank needs it. The detector has a fast attack and a slow release. Both start-ups
+       are in the tune run (R27), which takes its peak VCE, tail current and MOS stress over the whole run, and the
+       start is sized for at most 1.25 V of VCE (R29).
+     - Not built yet. Held open by ``unbuilt:amplitude_loop``, ``unbuilt:mos_stress``, ``vco_core:spec:vce_peak``
+       and ``vco_core:spec:tail_current``.
+   * - R21
+     - The swing tracks VTANK
+     - A detector on the tank nodes, referred to the bias branch, regulates VTANK plus the amplitude. A VTANK of
+       1.425 or 1.575 V then moves the swing between 1.3 and 0.7 Vpp.
+     - medium
+     - The detector is placed on the base nodes and referred to a replica detector. The review biased the replica's
+       base at VB, and R24 moved it to an RC average of the two bases. The loop bench runs at both VTANK values.
+     - Not built yet. Held open by ``unbuilt:amplitude_loop`` and ``vco_core:spec:swing``.
+   * - R22
+     - Calibration figures cost a second sweep
+     - signoff gives a post script's figures the name of the bench it runs after. Rows reading cal.* figures would
+       therefore need a bench named cal that ran the 128-code sweep again, 23 more CPU minutes.
+     - medium
+     - The locked rows read tune.coarse_lo, tune.coarse_hi and tune.err_max_pct with unchanged limits. The
+       calibration runs as a post script of the tune run and prints them from that run's frequencies.
+     - Part done. In ``signoff/vco_core.limits.toml`` band_low_spare reads tune.coarse_lo (at most 14),
+       band_high_spare tune.coarse_hi (at least 1) and band_error tune.err_max_pct (at most 0.5%), each with its _mc
+       row. The post script is held open by ``unbuilt:calibration_routine``, and the rows by
+       ``vco_core:spec:band_low_spare``, ``vco_core:spec:band_high_spare`` and ``vco_core:spec:band_error`` with
+       their _mc rows.
+   * - R23
+     - Tail current sized at a single code (superseded by R49)
+     - With every bit on at the slow corner, the tank drops to about 165 ohm per side, and 1 Vpp then needs 2.24 to
+       2.39 mA. At K = 0 the hold devices of the off bits add a loss of similar size.
+     - medium
+     - The swing's set point comes from the worst code and corner, about 0.85 Vpp, which holds the slow corner at
+       K = 127 to about 2 mA, 20% inside the 3 mA row. The review's short pulse to bring an off bit's plates to VM
+       was replaced by R49. With the constant plate bias the 100 kohm holds take about 2.3% of the tank's
+       conductance at K = 0 and tt, and none at K = 127.
+     - Not built yet. Held open by ``unbuilt:plate_bias``, ``unbuilt:coarse_bank``, ``unbuilt:fine_bank``,
+       ``unbuilt:amplitude_loop`` and ``vco_core:spec:tail_current``.
+   * - R24
+     - A replica at VB reads the amplitude wrong
+     - Base current in the 20 kohm feeds shifts the bases' DC by up to 104 mV from VB at the slow corner. A replica
+       referred to VB let the swing spread over 0.76 to 1.28 Vpp, and the slow corner took 2.86 mA.
+     - medium
+     - The base of the replica detector takes an RC average of the two bases. The probe then regulated to 0.815 to
+       0.868 Vpp in every case with no more than 1.95 mA.
+     - Not built yet. Held open by ``unbuilt:amplitude_loop``, ``vco_core:spec:swing`` and
+       ``vco_core:spec:tail_current``.
+   * - R25
+     - The loop doubles the simulation cost
+     - The probe with the loop took 0.10 to 0.15 CPU-s per simulated ns, which puts the tune and startup runs on the
+       schematic at about 135 CPU minutes, more than the 100 that CI has on 2 cores.
+     - medium
+     - The review's remedy (settling within 100 ns, the trapezoidal method at 4 ps and gear at 2 ps as the
+       reference) was changed by R27, R28 and R53. Both start-ups are in the tune run, which integrates with trap at
+       8 ps and corrects each window's frequency for the steps actually taken. At one settled point the corrected
+       frequency must agree within 100 ppm with an extrapolation from runs at 2 and 4 ps. The tune run stays under
+       90 CPU-s on the schematic and 110 extracted, ``make check`` under about 100 CPU minutes, and the totals are
+       recorded with their runs.
+     - Not built yet. doc/ci_time.md records the wall and CPU time of ``make check`` with each run, and no bench of
+       the core is in it yet. The tune run's cost is measured with the tune bench, which the ``vco_core:spec:*``
+       rows hold open.
+   * - R26
+     - The tail has no cap
+     - The integrator's own clamp was the only limit on the tail, and an earlier sizing reached 4.5 to 7.6 mA with
+       the integrator at a rail.
+     - medium
+     - The tail gets a clamp of its own that keeps it below 2.4 mA whatever the integrator does. A later probe found
+       that this held the settled tail, but at the fast start the current over one cycle peaked at 2.85 to 3.14 mA
+       (R46). The clamp must therefore act faster than the tail rises, or the tail must not grow with the swing. The
+       loop bench shows it at both rails of the integrator and at the fast start.
+     - Not built yet. Held open by ``unbuilt:amplitude_loop``, ``vco_core:spec:tail_current`` and
+       ``vco_core:spec:vce_peak``.
 
 
 Findings of the first build
@@ -564,8 +748,9 @@ Findings of the set-up and the gallery's structure
 --------------------------------------------------
 
 These cases were found while the project's Python environment, the shared drawing helpers and the gallery of
-generators were built. The XOR in S6 compared the six gallery spirals built at commit 5614562 with those built after
-the change, by ``python3 -m dubtank.layout.xor`` on each pair.
+generators were built. The XOR in U6 compared the six gallery spirals built at commit 5614562 with those built after
+the change, by ``python3 -m dubtank.layout.xor`` on each pair. The rows were first numbered S1 to S6, which clashed
+with the second review's S1 to S5, and were renamed U1 to U6.
 
 .. list-table::
    :header-rows: 1
@@ -577,7 +762,7 @@ the change, by ``python3 -m dubtank.layout.xor`` on each pair.
      - Severity
      - Fix
      - Covered by
-   * - S1
+   * - U1
      - Set-up stopped on a fresh machine
      - Tried as a new user would, a system python3 that refuses pip installs (PEP 668, Debian's Python 3.13 here)
        stopped ``.ci/run`` at its first pip command.
@@ -586,7 +771,7 @@ the change, by ``python3 -m dubtank.layout.xor`` on each pair.
        from pyproject.toml into it and run every target there. ``.ci/run`` keeps only apt installs (poppler-utils,
        and Python 3.11 when missing; see V2).
      - A clean clone's ``.ci/run`` with an empty HOME and a PATH whose python3 refuses pip (doc/ci_time.md).
-   * - S2
+   * - U2
      - A planted fault could miss its copy of the code
      - signoff plants a fault in a copy of the tree. An editable install points at this tree's src by an absolute
        path, so without a PYTHONPATH of its own the copy's build would import the unpatched code. Found by reasoning.
@@ -594,7 +779,7 @@ the change, by ``python3 -m dubtank.layout.xor`` on each pair.
      - The Makefile keeps ``PYTHONPATH=src`` relative, ahead of the install, and puts the copy's own build/venv/bin
        first on the PATH.
      - signoff's faults check of signoff/gallery.toml, 4 of 4 caught in the same run.
-   * - S3
+   * - U3
      - Hard-coded cut sizes
      - The TopVia2 array and the tie's contacts used sizes typed into spiral.py (160 nm contacts at a 340 nm
        pitch), so a second generator would copy them.
@@ -604,7 +789,7 @@ the change, by ``python3 -m dubtank.layout.xor`` on each pair.
        implant). The tie's width and implant margin stay arguments of the design. A pad or strip too small for
        its enclosure is refused with the rules' names.
      - ``tests/test_draw.py`` (hand counts, a case just past each enclosure, an unknown rule name).
-   * - S4
+   * - U4
      - A gallery of spirals only
      - The gallery held a dict of spirals, and the schematic's pins were typed apart from the layout's labels.
      - medium
@@ -614,14 +799,14 @@ the change, by ``python3 -m dubtank.layout.xor`` on each pair.
      - ``tests/test_gallery.py``: over every gallery cell, each port's pin lies on its metal with its label and
        width, no other label is a pin, and the schematic's pins equal the ports in order; a moved port, a port on
        the wrong layer, a wrong width, a missing and an extra port each fail.
-   * - S5
+   * - U5
      - A size given as text reached the drawing
      - ``draw spiral ... n=two`` ended in a TypeError from deep inside the generator. Found while writing the test
        of the draw command.
      - low
      - A spiral refuses an n, w, s or d_in that is not a number, with its name.
      - ``tests/test_spiral.py`` and ``tests/test_gallery.py``.
-   * - S6
+   * - U6
      - The spirals had to stay as drawn
      - A change of the helpers' arithmetic or of the shapes' order could move a spiral.
      - medium
@@ -725,3 +910,85 @@ signoff. Its findings are V1 to V11.
        shapes per layer (count, area, extent and a hash) and its labels. Built from the GDS of commit 5614562 it
        equals the committed file.
      - ``tests/test_gallery.py`` (the digest, and an Activ moved by 5 nm that changes exactly its line).
+
+Findings of the HBT pair and the guard ring
+-------------------------------------------
+
+These cases were found while the cross-coupled npn13G2 pair, its guard ring, the guard-ring check and the pair's
+bench were built. The DRC and LVS results are signoff's runs of signoff/gallery.toml on the working tree of this
+change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 12 28 7 26 22
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - Via rows across the whole pair
+     - The first draw subtracted an enclosure in nm from an endcap in um, so each collector and base pad took a row
+       of 51 Via1 across the cell. The kit's DRC deck found 1,600 M2.c1 and 192 V1.c1 errors in hbt_pair_max, and
+       V1.a, V1.b and V1.c errors in the others.
+     - medium
+     - The endcap is read in nm like the enclosure. Two Via1 sit under each 1 um Metal2 stub.
+     - signoff's drc of hbt_pair_min, hbt_pair_typ and hbt_pair_max (no violation), and the drawing's digest in
+       ``tests/cases/gallery_digest.txt``.
+   * - H2
+     - The device's own substrate ring looks like a guard ring
+     - The npn13G2 PCell draws a closed Activ and pSD ring around each device, with no Cont and no Metal1. A check
+       that took Activ and pSD alone as a tie would pass the pair with its guard ring deleted.
+     - high
+     - The check's candidate rings are Activ under Metal1 outside NWell, and a ring counts only when it lies wholly
+       in pSD and carries Cont.
+     - ``tests/test_guard_ring.py`` (a made-up device with such a ring, and hbt_pair_min with its guard ring
+       removed); the fault ``guard_ring_deleted`` in signoff's faults check.
+   * - H3
+     - Two loose rings passed the first check
+     - A probe of the first version found that a ring with Cont on one side only passed, and so did a ring whose pSD
+       covered only a 200 nm band of its 600 nm Activ.
+     - medium
+     - A ring must lie wholly in pSD, and no part of it may lie more than 2 um from a Cont.
+     - ``tests/test_guard_ring.py`` (both rings, and a strip 2,160 nm long that passes beside one 2,165 nm long that
+       fails).
+   * - H4
+     - The kit's PCell takes an Nx outside its range
+     - Asked for Nx = 11, the npn13G2 PCell drew eleven emitters without a word, although its parameter range is 1
+       to 10.
+     - medium
+     - The pair refuses an Nx outside 1 to 10, and an odd, zero or larger than 8 count of devices per side, before
+       the PCell is called.
+     - ``tests/test_hbt.py``.
+   * - H5
+     - Wide-line space beside the emitter strap
+     - The base stubs (1 um of Metal2) would have faced the emitter strap at 235 nm, below the 240 nm of Mn.e for a
+       line wider than 0.39 um. Found by reasoning before the first DRC run.
+     - medium
+     - Each stub ends at its Via1 with the Mn.c enclosure, 255 nm from the strap.
+     - ``make wideline`` on the three pair cells, and signoff's drc.
+   * - H6
+     - The E label half a grid step off
+     - The emitter metal is 1,555 nm high, so a pin across it put the label at y = -7.5 nm.
+     - low
+     - The strap is drawn one grid step taller than the device's emitter metal.
+     - ``tests/test_gallery.py`` (every label on the grid, and every port's pin across its metal).
+   * - H7
+     - -gm/2 is no close hand value for the smaller pairs
+     - At 0.6 mA per side g_diff reads -7.84, -9.23 and -11.10 mS for hbt_pair_min, hbt_pair_typ and hbt_pair_max
+       against -11.58 mS. Emitter resistance (gm re of 0.15 at Nx = 2) and a model gm 8% below Ic/VT cause most of
+       it (doc/hbt_pair.md).
+     - low
+     - The bench prints both hand values. The test holds all three pairs within 15% of -gm/(2 (1 + gm re)) and
+       hbt_pair_max within 15% of -gm/2, and the two misses of -gm/2 are listed.
+     - ``tests/test_pair_gm.py``; held open by ``invariant:pair_gm_within_15pct_of_gm_over_2:hbt_pair_min`` and
+       ``:hbt_pair_typ``.
+   * - H8
+     - No wire resistance at the pair
+     - signoff notes that Magic extracts no resistance in the wires to an npn13G2, so pex of the pair cells holds
+       only their wiring capacitance (20.5, 25.3 and 248 fF).
+     - low
+     - None yet. The buses' resistance enters with our own extraction of the core.
+     - Held open by ``unbuilt:extraction_resimulation``.

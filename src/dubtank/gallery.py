@@ -12,12 +12,14 @@ from dubtank.inductor.geometry import GeometryError, Spiral
 from dubtank.inductor.jenei import ModelError
 from dubtank.inductor.yue import load_substrate
 from dubtank.layout.connect import ConnectError, check_connectivity
-from dubtank.layout.designs import SpiralDesign
+from dubtank.layout.designs import HbtPairDesign, SpiralDesign
 from dubtank.layout.measure import MeasureError, compare, measure
+from dubtank.rules.guard_ring import check as check_rings
 from dubtank.stack import load_stack
 
 GENERATORS = {
     "spiral": SpiralDesign,
+    "hbt_pair": HbtPairDesign,
 }
 
 # Each generator at its smallest, a typical and its largest allowed parameters
@@ -28,6 +30,9 @@ CELLS = {
     "spiral_oct_min": ("spiral", {"shape": "octagon", "n": 1, "w": 2, "s": 2, "d_in": 3.305}),
     "spiral_oct_typ": ("spiral", {"shape": "octagon", "n": 3.25, "w": 10, "s": 5, "d_in": 100}),
     "spiral_oct_max": ("spiral", {"shape": "octagon", "n": 4, "w": 30, "s": 5, "d_in": 75}),
+    "hbt_pair_min": ("hbt_pair", {"per_side": 2, "nx": 1}),
+    "hbt_pair_typ": ("hbt_pair", {"per_side": 2, "nx": 2}),
+    "hbt_pair_max": ("hbt_pair", {"per_side": 8, "nx": 10}),
 }
 
 GENERATOR = "python3 -m dubtank.gallery build"
@@ -147,6 +152,35 @@ def remeasure(out):
     return 1 if failures else 0
 
 
+def ringcheck(out):
+    """Check that a closed tie ring with Cont surrounds every device group that a gallery cell names."""
+    passed = failed = 0
+    for name in CELLS:
+        item = cell(name)
+        if not hasattr(item, "groups"):
+            continue
+        try:
+            groups = item.groups()
+            if not groups:
+                continue
+            verdicts = check_rings(out / "gds" / f"{name}.gds", groups)
+        except (ValueError, OSError) as error:
+            failed += 1
+            print(f"FAIL {name}: {error}")
+            continue
+        for verdict in verdicts:
+            print(f"{'PASS' if verdict.passed else 'FAIL'} {name}: {verdict.reason}")
+        if all(verdict.passed for verdict in verdicts):
+            passed += 1
+        else:
+            failed += 1
+    if not passed + failed:
+        print("ringcheck: no gallery cell names a device group")
+        return 1
+    print(f"ringcheck: {passed} passed, {failed} failed")
+    return 1 if failed else 0
+
+
 def parse_params(pairs):
     """key=value pairs as a generator's parameters; a value that reads as an integer or a number is one."""
     params = {}
@@ -166,7 +200,7 @@ def parse_params(pairs):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m dubtank.gallery")
     actions = parser.add_subparsers(dest="action", required=True)
-    for action in ("build", "extract", "remeasure"):
+    for action in ("build", "extract", "remeasure", "ringcheck"):
         actions.add_parser(action).add_argument("--out", type=Path, default=Path("build"))
     one = actions.add_parser("draw", help="draw one cell of any generator, e.g. draw spiral L1 shape=square n=2 ...")
     one.add_argument("kind", help=", ".join(GENERATORS))
@@ -182,6 +216,8 @@ def main(argv=None):
         return extract(args.out)
     if args.action == "remeasure":
         return remeasure(args.out)
+    if args.action == "ringcheck":
+        return ringcheck(args.out)
     command = " ".join(["python3 -m dubtank.gallery draw", args.kind, args.name] + args.params)
     try:
         item = design(args.kind, args.name, parse_params(args.params))

@@ -1,6 +1,8 @@
 from dubtank.inductor import subckt
 from dubtank.inductor.geometry import Spiral
 from dubtank.inductor.yue import load_substrate
+from dubtank.layout.hbt import check_request as check_pair
+from dubtank.layout.hbt import pair_cell, pair_schematic
 from dubtank.layout.spiral import spiral_cell
 from dubtank.stack import load_stack
 
@@ -26,3 +28,28 @@ class SpiralDesign:
         pins = [port.name for port in self.draw().ports]
         stack = load_stack()
         return subckt.schematic(self.name, self.spiral, stack, load_substrate(stack), generator, pins)
+
+
+class HbtPairDesign:
+    """A cross-coupled npn13G2 pair in its guard ring (ports CP, CN, BP, BN, E, VSS).
+
+    per_side is the even number of npn13G2 instances on each side, nx the emitter stripes of each.
+    """
+    kind = "hbt_pair"
+
+    def __init__(self, name, per_side, nx):
+        check_pair(per_side, nx)
+        self.name = name
+        self.per_side = per_side
+        self.nx = nx
+
+    def draw(self, lib=None):
+        return pair_cell(self.name, self.per_side, self.nx, lib)[0]
+
+    def groups(self):
+        """The device groups that a guard ring must surround."""
+        return (pair_cell(self.name, self.per_side, self.nx)[1],)
+
+    def schematic(self, generator):
+        pins = [port.name for port in self.draw().ports]
+        return pair_schematic(self.name, self.per_side, self.nx, generator, pins)

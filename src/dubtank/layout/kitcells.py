@@ -1,0 +1,66 @@
+import os
+import sys
+import tempfile
+from functools import lru_cache
+from pathlib import Path
+
+import gdstk
+import klayout.db as kdb
+
+from dubtank.kit import KitError, kit_root
+
+LIBRARY = "SG13_dev"
+
+
+@lru_cache(maxsize=None)
+def _pcell_library():
+    python = kit_root() / "libs.tech/klayout/python"
+    api = python / "pycell4klayout-api/source/python"
+    for folder in (python, api):
+        if not folder.is_dir():
+            raise KitError(f"the kit's PCell library is not installed ({folder} is missing)")
+        if str(folder) not in sys.path:
+            sys.path.insert(0, str(folder))
+
+    # The library registers itself with KLayout on import and keeps no handle of its own
+    import sg13g2_pycell_lib  # noqa: F401
+    library = kdb.Library.library_by_name(LIBRARY)
+    if library is None:
+        raise KitError(f"the kit's PCell library did not register {LIBRARY}")
+    return library
+
+
+@lru_cache(maxsize=None)
+def _device_gds(pcell, params):
+    library = _pcell_library()
+    if pcell not in library.layout().pcell_names():
+        raise KitError(f"the kit's PCell library has no {pcell}")
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    variant = layout.create_cell(pcell, LIBRARY, dict(params))
+    if variant is None:
+        raise KitError(f"the kit's {pcell} PCell refused {dict(params)}")
+
+    # Flat copy, so the device reaches gdstk as one cell with no library proxy
+    flat = kdb.Layout()
+    flat.dbu = layout.dbu
+    target = flat.create_cell(pcell)
+    target.copy_tree(variant)
+    target.flatten(True)
+    with tempfile.TemporaryDirectory() as folder:
+        path = Path(folder) / "device.gds"
+        flat.write(str(path))
+        return path.read_bytes()
+
+
+def kit_device(pcell, name, **params):
+    """A kit PCell drawn with params, as a new gdstk cell called name (coordinates in nm)."""
+    data = _device_gds(pcell, tuple(sorted(params.items())))
+    with tempfile.TemporaryDirectory() as folder:
+        path = os.path.join(folder, "device.gds")
+        Path(path).write_bytes(data)
+        cells = gdstk.read_gds(path, unit=1e-9).cells
+    if len(cells) != 1:
+        raise KitError(f"the kit's {pcell} PCell gave {len(cells)} cells, not one")
+    cells[0].name = name
+    return cells[0]

@@ -1,7 +1,8 @@
 # dubtank
 
-dubtank draws RF tank parts for the IHP SG13G2 PDK from a few targets and takes them through sign-off. The first part
-is a square or octagonal spiral inductor on TopMetal2 with a TopMetal1 underpass. A trimmed npn13G2 LC VCO core for
+dubtank draws RF tank parts for the IHP SG13G2 PDK from a few targets and takes them through sign-off. The first parts
+are a square or octagonal spiral inductor on TopMetal2 with a TopMetal1 underpass and a cross-coupled npn13G2 pair in
+its guard ring. A trimmed npn13G2 LC VCO core for
 2.40 to 2.50 GHz will be built from these parts.
 
 ## Commands
@@ -9,7 +10,7 @@ is a square or octagonal spiral inductor on TopMetal2 with a TopMetal1 underpass
 | command | what it does |
 |---|---|
 | `make` | builds every layout and netlist from source into build/, with each spiral's own extracted netlist, and the tank spiral for specs/vco_core.toml (build/tank/tank.json) |
-| `make check` | runs pytest, the re-measure check, our wide-line check on every gallery cell and every signoff configuration |
+| `make check` | runs pytest, the re-measure check, our wide-line and guard-ring checks on every gallery cell and every signoff configuration |
 
 `make views` refreshes the committed schematics in cells/ and the spiral model in models/ from a fresh build.
 `.ci/run` installs the system packages that CI needs, prints signoff/pending and runs `make check`.
@@ -27,8 +28,8 @@ put build/venv/bin first on the PATH.
 |---|---|
 | dubtank.kit, dubtank.stack | the kit's location and rule table, and the metal and oxide stack from its ITF file and process specification |
 | dubtank.inductor | spiral geometry, Jenei's Ls, the Greenhouse summation, the Yue model, the searches, the optimiser and the model writer |
-| dubtank.layout | the generators and their shared drawing helpers (draw.py: via arrays, contact rows, substrate ties, ports), the design objects, the re-measure and connectivity checks, the GDS loader and a GDS XOR |
-| dubtank.rules | our wide-line check |
+| dubtank.layout | the generators (spiral, hbt_pair, guard ring) and their shared drawing helpers (draw.py: via arrays, contact rows, substrate ties, ports), the kit's PCells read at build time (kitcells.py), the design objects, the re-measure and connectivity checks, the GDS loader and a GDS XOR |
+| dubtank.rules | our wide-line and guard-ring checks |
 | dubtank.gallery | the gallery cells and the commands that build, extract and re-measure them |
 | dubtank.vco | the core's targets and its tank |
 | dubtank.sim, dubtank.cli | ngspice runs, and the `dubtank` command |
@@ -50,7 +51,26 @@ This writes build/gds/l_tank.gds and build/cells/l_tank.spice. A spiral has thes
 | LB | TopMetal1 | inout | inner end, through the underpass, on the stub past the IND edge |
 | VSS | Metal1 | ground | middle of the substrate tie |
 
-The spiral is the only generator so far. The others of the plan are listed in signoff/pending.
+An hbt_pair is drawn from the number of npn13G2 per side (even, 2 to 8) and the Nx of each (1 to 10, the range of
+the kit's PCell):
+
+    python3 -m dubtank.gallery draw hbt_pair q_pair per_side=2 nx=2
+
+The devices are the kit's npn13G2 PCell, generated through KLayout from the kit under `$PDK_ROOT` at build time and
+never copied into the repository. They stand in one row in ABBA order, so both sides share one centroid, and
+neighbours share the substrate ring that the PCell draws. The collectors are joined on two Metal3 buses above the row,
+the bases on two below, and the emitters on one Metal2 strap. The nearer collector bus (CP) pairs with the farther base
+bus (BN) in the core's cross-coupling, so that both loops carry the same metal. A closed ptap ring (Activ, pSD, a row
+of Cont and Metal1 on each side) surrounds the row, and its Metal1 is the VSS port.
+
+| port | layer | direction | place |
+|---|---|---|---|
+| CP, BN | Metal3 | inout | left ends of the nearer collector bus and the farther base bus |
+| CN, BP | Metal3 | inout | right ends of the farther collector bus and the nearer base bus |
+| E | Metal2 | inout | left end of the emitter strap |
+| VSS | Metal1 | ground | middle of the guard ring's lower side |
+
+The mos, mim_array, trim_cell and resistor generators of the plan are not built yet and are listed in signoff/pending.
 
 ## Spiral
 
@@ -106,6 +126,12 @@ s but with d = 0 and one turn, whatever was drawn. No true schematic can match, 
 'tool:' row of signoff/pending. Two checks of our own stand beside it: the re-measure check reads shape, n, w, s and
 d_in back from the GDS and compares them with the generator's request, and the connectivity check traces LA to LB
 through the inner TopVia2 array. doc/geometry.md defines the sizes.
+
+## Guard-ring check
+
+`make ringcheck` runs our own check, src/dubtank/rules/guard_ring.py, on every gallery cell whose design object names
+device groups. It finds a closed ring of tie diffusion with its Metal1 and contacts around each group in the GDS
+(doc/hbt_pair.md).
 
 ## Wide-line check
 
