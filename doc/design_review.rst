@@ -992,3 +992,12 @@ change.
      - low
      - None yet. The buses' resistance enters with our own extraction of the core.
      - Held open by ``unbuilt:extraction_resimulation``.
+   * - H9
+     - Builds at once raced in the kit's PCell loader
+     - The kit's PCell library writes and deletes fixed file names such as /tmp/SVaricap_code_pre.py while it loads.
+       In the clean-clone CI run of commit 3178ed8 signoff built its fault copies at once, and the build of
+       ``underpass_via_at_crossings`` stopped with FileNotFoundError on that file, which signoff counts as no catch.
+     - high
+     - The library is loaded with a temporary folder of its own for each process.
+     - ``tests/test_kitcells.py`` (a folder of that name in TMPDIR, which stops the unmended loader); signoff's faults
+       check of the clean clone, 5 of 5.

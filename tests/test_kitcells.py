@@ -33,3 +33,14 @@ def test_missing_kit_fails(tmp_path):
                             timeout=60, check=False)
     assert result.returncode != 0
     assert "KitError: kit ihp-sg13g2 is not installed under" in result.stderr
+
+
+def test_library_loads_beside_a_stale_preprocessor_file(tmp_path):
+    # the kit writes SVaricap_code_pre.py into the temporary folder; a folder of that name there blocks a shared one
+    (tmp_path / "SVaricap_code_pre.py").mkdir()
+    script = "from dubtank.layout.kitcells import kit_device\nprint(kit_device('npn13G2', 'q', Nx=1).name)\n"
+    environment = dict(os.environ, PYTHONPATH="src", TMPDIR=str(tmp_path))
+    result = subprocess.run([sys.executable, "-c", script], cwd=ROOT, env=environment, capture_output=True, text=True,
+                            timeout=60, check=False)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout == "q\n"

@@ -22,8 +22,15 @@ def _pcell_library():
         if str(folder) not in sys.path:
             sys.path.insert(0, str(folder))
 
-    # The library registers itself with KLayout on import and keeps no handle of its own
-    import sg13g2_pycell_lib  # noqa: F401
+    # The library registers itself with KLayout on import. It writes and deletes fixed file names in the temporary
+    # folder while it loads, so builds running at once (signoff's fault copies) need a folder each.
+    shared = tempfile.tempdir
+    with tempfile.TemporaryDirectory() as folder:
+        tempfile.tempdir = folder
+        try:
+            import sg13g2_pycell_lib  # noqa: F401
+        finally:
+            tempfile.tempdir = shared
     library = kdb.Library.library_by_name(LIBRARY)
     if library is None:
         raise KitError(f"the kit's PCell library did not register {LIBRARY}")
