@@ -13,7 +13,7 @@ CELL = "hbt_pair_typ"  # the cell that pair_gm.sp names
 OUT = "build/benches/pair_gm/CELL"
 
 FIGURES = ("ic_p_ma", "ic_n_ma", "g_diff_ms", "g_hand_ms", "g_err_pct", "g_hand_re_ms", "g_re_err_pct",
-           "g_diff_lf_ms", "c_node_ff")
+           "g_diff_lf_ms", "c_node_ff", "g_core_ms", "c_node_core_ff")
 DEVICE = re.compile(r"^XQ\d+\s+C([PN])\s+B\1\s+E\s+VSS\s+npn13G2\s+Nx=(\d+)\s*$", re.MULTILINE)
 INCLUDE = re.compile(r"^\.include .*$", re.MULTILINE)
 PER_SIDE = re.compile(r"^let per_side = \d+$", re.MULTILINE)

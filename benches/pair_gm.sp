@@ -10,7 +10,8 @@ pair_gm: differential conductance and tank-node capacitance of hbt_pair_typ at 0
 .options temp = {temp_c}
 
 * BIAS
-* The inductors are open and the cross capacitors shorted from 1 MHz up
+* The inductors are open and the cross capacitors shorted from 1 MHz up, and the feed resistors stay open until the
+* core's coupling is tried
 Itail e 0 dc 1.2m
 Vtank vtank 0 dc 1.5
 Vsense_p vtank feed_p dc 0
@@ -20,6 +21,8 @@ Lfeed_n feed_n cn 1
 Vbias vb 0 dc 1.1
 Lbias_p vb bp 1
 Lbias_n vb bn 1
+Rfeed_p vb bp 1e15
+Rfeed_n vb bn 1e15
 Ccross_p bp cn 1u
 Ccross_n bn cp 1u
 
@@ -52,6 +55,22 @@ let c_node_ff = 2 * imag(y_diff) / (2 * pi * f_tank) * 1e15
 let g_err_pct = (g_diff_ms / op1.g_hand_ms - 1) * 100
 let g_re_err_pct = (g_diff_ms / op1.g_hand_re_ms - 1) * 100
 print g_diff_ms g_err_pct g_re_err_pct c_node_ff
+
+* CORE COUPLING
+* The core's first cut couples through 0.18 pF and feeds each base through 20 kohm; the inductors keep the bias
+alter ccross_p = 0.18p
+alter ccross_n = 0.18p
+alter rfeed_p = 20k
+alter rfeed_n = 20k
+ac lin 1 $&f_tank $&f_tank
+let y_core = 1 / (v(cp) - v(cn))
+let g_core_ms = real(y_core) * 1e3
+let c_node_core_ff = 2 * imag(y_core) / (2 * pi * f_tank) * 1e15
+print g_core_ms c_node_core_ff
+alter ccross_p = 1u
+alter ccross_n = 1u
+alter rfeed_p = 1e15
+alter rfeed_n = 1e15
 
 * LOW FREQUENCY
 * The model's self-heating still follows the signal at 10 MHz

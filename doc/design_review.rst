@@ -1001,3 +1001,91 @@ change.
      - The library is loaded with a temporary folder of its own for each process.
      - ``tests/test_kitcells.py`` (a folder of that name in TMPDIR, which stops the unmended loader); signoff's faults
        check of the clean clone, 5 of 5.
+
+An independent review of the pair, the ring, the guard-ring check and the bench, run apart from their writing, read
+commit 3178ed8, drew 40 more pairs (2 to 8 per side, Nx 1 to 10), all clean in the kit's DRC and LVS through signoff
+in a copy, probed the check with changed rings and the code with planted mutations, and checked c_node by driving both
+nodes from antiphase sources (within 0.5% of the bench). It did not run ``make check``. Its findings are K1 to K10.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 12 28 7 26 22
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - Another group's ring passed for a group's own
+     - A group passed inside any sound ring, so two groups in one ring both passed, and with the inner ring of one
+       group deleted an outer ring around both still passed it.
+     - medium
+     - A group's own ring is the innermost sound ring around all of it, and it must hold no device of another named
+       group.
+     - ``tests/test_guard_ring.py`` (two groups in one ring and an outer ring only, each in both orders).
+   * - K2
+     - Two pairs of one Nx could not share a library
+     - Each pair made a new device cell named npn13G2_nx2, so a GDS with two such pairs held two cells of one name,
+       which KLayout refused to read.
+     - medium
+     - A pair reuses a device cell of that name that the library already holds.
+     - ``tests/test_hbt.py`` (two pairs in one GDS, read back by KLayout).
+   * - K3
+     - The emitter strap was tapped at one end
+     - With the strap's resistance put in by hand, the far devices of hbt_pair_max carried 64.8 against 96.2 uA, and
+       g_diff and c_node moved by 6% and 24%; hbt_pair_typ moved by 0.2% and 2%. No extraction sees it, because Magic
+       gives no wire resistance at an npn13G2.
+     - medium
+     - The strap is doubled on Metal3 and left by a lead at the row's middle, which puts about 5 ohm between the lead
+       and either end of hbt_pair_max (a hand estimate, not simulated again).
+     - ``tests/test_hbt.py`` (the lead at the row's middle); signoff's drc and lvs of the three pairs. The wiring's
+       resistance stays open in ``unbuilt:extraction_resimulation`` (H8).
+   * - K4
+     - The bench's figures held only for direct coupling
+     - The deck coupled through 1 uF. With the core's first cut (0.18 pF and 20 kohm feeds) hbt_pair_typ gives
+       -7.85 mS and 28.7 fF against -9.23 mS and 59.6 fF, yet the note offered the table for sizing without saying so.
+     - medium
+     - The deck also prints g_core and c_node_core with the core's coupling, and the note names both cases.
+     - ``tests/test_pair_gm.py`` (the core's coupling lowers both figures for every pair); doc/hbt_pair.md.
+   * - K5
+     - hbt_pair_min's node capacitance was left unexplained
+     - 36.6 fF simulated against 22.7 fF summed from zero-bias junctions.
+     - low
+     - The review traced about 8 fF to rb with Cbe and the rest to forward-biased Cbe with gm tf, and the note says so.
+     - doc/hbt_pair.md.
+   * - K6
+     - n layers over a ring were not seen
+     - A ring under nSD or over nBuLay passed our check, and the kit's DRC too.
+     - low
+     - Candidate rings leave out nSD and nBuLay as they leave out NWell.
+     - ``tests/test_guard_ring.py`` (a ring under each layer).
+   * - K7
+     - Mutations that no test saw
+     - A check that took overlap for inside, a device match of 3 um instead of 2.5 nm, a bench that took unequal sides
+       and a 15% limit off by a little all passed the tests.
+     - low
+     - Cases added just past each of them.
+     - ``tests/test_guard_ring.py`` (a device 5 nm into the ring, a match 2 and 3 nm off), ``tests/test_pair_gm.py``
+       (3 against 2 devices, 14.9% and 15.1%).
+   * - K8
+     - A failing PCell gave an empty device
+     - ``kit_device("npn13G2", ..., Nx="x")`` printed the PCell's traceback and returned an empty cell. Nx = 20
+       drew twenty emitters.
+     - low
+     - An empty variant is a KitError. The range stays the generator's to check (H4), since the PCell declares none
+       that KLayout enforces.
+     - ``tests/test_kitcells.py``; ``tests/test_hbt.py`` for the range.
+   * - K9
+     - Side P sits at both ends of the row
+     - In pex CN has 3.11 against CP's 2.87 fF to VSS in hbt_pair_min, and 33.65 against 31.89 fF in hbt_pair_max.
+     - low
+     - None. About 0.1% of a tank of 1 pF, noted in doc/hbt_pair.md.
+     - signoff's pex of the gallery.
+   * - K10
+     - The figures named no commit of their own
+     - The note named 79ac237 with uncommitted work on top.
+     - low
+     - The note names the commit that made its figures.
+     - doc/hbt_pair.md.

@@ -83,3 +83,11 @@ def test_box_around_snaps_outward():
 def test_box_around_nothing_is_refused():
     with pytest.raises(DrawError, match="at least one shape"):
         box_around([], 100)
+
+
+def test_pin_along_the_lower_side_stays_on_it():
+    assert guard_ring(INNER, pin_x=500).port.x == 0.5
+    assert guard_ring(INNER, pin_x=19500).port.x == 19.5
+    for pin_x in (495, 19505):
+        with pytest.raises(DrawError, match="off the lower side"):
+            guard_ring(INNER, pin_x=pin_x)

@@ -10,7 +10,7 @@ from conftest import load_case
 from dubtank import gallery
 from dubtank.layout.hbt import pair_cell
 from dubtank.layout.layers import LAYERS
-from dubtank.rules.guard_ring import TIE_REACH_NM, Group, GuardRingError, _flaw, check, main
+from dubtank.rules.guard_ring import TIE_REACH_NM, Device, Group, GuardRingError, _flaw, check, main
 
 ROOT = Path(__file__).resolve().parents[1]
 cells = load_case("guard_ring_cells")
@@ -93,6 +93,54 @@ def test_unequal_groups_in_either_order(tmp_path, ringed, reverse):
     found = [(verdict.group, verdict.passed) for verdict in judged(tmp_path, drawn, groups)]
     expected = {"three": ringed == (0, 1, 2), "single": ringed == (3,)}
     assert found == [(group.name, expected[group.name]) for group in groups]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_groups_sharing_one_ring_fail(tmp_path, reverse):
+    drawn = cells.row("top", 3)
+    pair, single = cells.group("pair", [0, 1]), cells.group("single", [2])
+    groups = [single, pair] if reverse else [pair, single]
+    assert {verdict.group: verdict.reason for verdict in judged(tmp_path, drawn, groups)} == {
+        "pair": "group pair: its ring also holds dev at (8, 0) of group single",
+        "single": "group single: its ring also holds dev at (0, 0) of group pair"}
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_outer_ring_does_not_stand_in_for_a_groups_own(tmp_path, reverse):
+    # device 0 has a ring of its own inside the ring around all three; devices 1 and 2 have only the outer one
+    cell, dev, _ = cells.row("top", 3)
+    cell.add(*cells.ring((-300, -300, cells.DEVICE_NM + 300, cells.DEVICE_NM + 300)))
+    inner, outer = cells.group("inner", [0]), cells.group("outer", [1, 2])
+    groups = [outer, inner] if reverse else [inner, outer]
+    found = {verdict.group: verdict.passed for verdict in judged(tmp_path, (cell, dev, None), groups)}
+    assert found == {"inner": True, "outer": False}
+
+
+@pytest.mark.parametrize("layer", ["nSD", "nBuLay"])
+def test_ring_under_an_n_layer_fails(tmp_path, layer):
+    cell, dev, group = cells.row("top", 3)
+    x0, y0, x1, y1 = cells.around(range(3))
+    cell.add(cells.rect(layer, x0 - 2000, y0 - 2000, x1 + 2000, y1 + 2000))
+    [verdict] = judged(tmp_path, (cell, dev, group), [group])
+    assert (verdict.passed, verdict.reason) == (False, "group all: dev at (0, 0) lies in no closed ring of Activ "
+                                                       "and Metal1")
+
+
+@pytest.mark.parametrize("into, passed", [(0, True), (5, False)])
+def test_device_reaching_into_the_ring_fails(tmp_path, into, passed):
+    cell, dev, group = cells.row("top", 3, ringed=())
+    x0, y0, x1, y1 = cells.around(range(3))
+    cell.add(*cells.ring((into, y0, x1, y1)))
+    [verdict] = judged(tmp_path, (cell, dev, group), [group])
+    assert verdict.passed == passed
+
+
+@pytest.mark.parametrize("offset_nm, passed", [(2, True), (3, False)])
+def test_device_is_matched_within_half_a_grid_step(tmp_path, offset_nm, passed):
+    cell, dev, _ = cells.row("top", 1)
+    group = Group("all", (Device("dev", offset_nm / 1000, 0.0),))
+    [verdict] = judged(tmp_path, (cell, dev, group), [group])
+    assert verdict.passed == passed
 
 
 # THE DEVICE'S OWN SUBSTRATE RING

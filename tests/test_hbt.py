@@ -1,3 +1,4 @@
+import gdstk
 import klayout.db as kdb
 import pytest
 
@@ -88,4 +89,25 @@ def test_cross_coupled_loops_are_wired_alike(tmp_path, name):
 @pytest.mark.parametrize("name", PAIRS)
 def test_nearer_buses_carry_cp_and_bp(name):
     ports = {port.name: port for port in gallery.cell(name).draw().ports}
-    assert ports["BN"].y < ports["BP"].y < ports["E"].y < ports["CP"].y < ports["CN"].y
+    assert ports["E"].y < ports["BN"].y < ports["BP"].y < ports["CP"].y < ports["CN"].y
+
+
+@pytest.mark.parametrize("name", PAIRS)
+def test_emitter_lead_leaves_the_row_at_its_middle(name):
+    drawn, group = pair_cell(name, **gallery.CELLS[name][1])
+    emitter = next(port for port in drawn.ports if port.name == "E")
+    centres = [reference.bounding_box() for reference in drawn.cell.references]
+    middle = (min(low[0] for low, _ in centres) + max(high[0] for _, high in centres)) / 2000
+    assert emitter.x == pytest.approx(middle, abs=1e-9)
+
+
+def test_two_pairs_share_one_device_cell(tmp_path):
+    lib = gdstk.Library(unit=1e-9, precision=1e-9)
+    first, _ = pair_cell("first", 2, 2, lib)
+    second, _ = pair_cell("second", 4, 2, lib)
+    top = lib.new_cell("top")
+    top.add(gdstk.Reference(first.cell), gdstk.Reference(second.cell, (0, 40000)))
+    lib.write_gds(str(tmp_path / "two.gds"))
+    layout = kdb.Layout()
+    layout.read(str(tmp_path / "two.gds"))
+    assert sorted(cell.name for cell in layout.each_cell()) == ["first", "npn13G2_nx2", "second", "top"]

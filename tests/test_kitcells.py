@@ -44,3 +44,8 @@ def test_library_loads_beside_a_stale_preprocessor_file(tmp_path):
                             timeout=60, check=False)
     assert result.returncode == 0, result.stderr
     assert result.stdout == "q\n"
+
+
+def test_pcell_that_draws_nothing_fails():
+    with pytest.raises(KitError, match="drew nothing"):
+        kit_device("npn13G2", "qx", Nx="x")

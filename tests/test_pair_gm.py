@@ -132,3 +132,28 @@ def test_deck_names_the_cell_and_its_path(bench, tmp_path):
 def test_unknown_cell_fails(bench, tmp_path):
     with pytest.raises(SimError, match="hbt_pair_nosuch"):
         bench.deck("hbt_pair_nosuch", tmp_path)
+
+
+def test_unequal_sides_are_refused(bench, tmp_path, monkeypatch):
+    lines = [".subckt hbt_pair_odd CP CN BP BN E VSS"]
+    lines += [f"XQ{index} CP BP E VSS npn13G2 Nx=2" for index in range(3)]
+    lines += [f"XQ{index} CN BN E VSS npn13G2 Nx=2" for index in range(3, 5)]
+    (tmp_path / "hbt_pair_odd.spice").write_text("\n".join(lines + [".ends"]) + "\n")
+    monkeypatch.setattr(bench, "CELLS", tmp_path)
+    with pytest.raises(SimError, match="found 3 and 2 devices"):
+        bench.layout("hbt_pair_odd")
+
+
+@pytest.mark.parametrize("ratio, inside", [(0.851, True), (0.849, False), (1.149, True), (1.151, False)])
+def test_limit_of_fifteen_percent(ratio, inside):
+    assert near(ratio * -10.0, -10.0) == inside
+
+
+# CORE COUPLING
+
+@pytest.mark.parametrize("cell", PAIRS)
+def test_core_coupling_takes_from_both_figures(runs, cell):
+    # 0.18 pF in series with the base's own capacitance divides the drive and the load
+    figures, _ = runs[cell]
+    assert abs(figures["g_core_ms"]) < abs(figures["g_diff_ms"])
+    assert 0 < figures["c_node_core_ff"] < figures["c_node_ff"]

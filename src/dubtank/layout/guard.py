@@ -37,11 +37,11 @@ def box_around(shapes, gap):
             _snap_out(round(y1), False))
 
 
-def guard_ring(inner, width=RING_WIDTH_NM, implant_margin=RING_IMPLANT_NM, net="VSS"):
+def guard_ring(inner, width=RING_WIDTH_NM, implant_margin=RING_IMPLANT_NM, net="VSS", pin_x=None):
     """A closed ptap ring whose Activ runs width nm wide outside the box inner (x0, y0, x1, y1) in nm.
 
     Activ, Metal1 and a row of Cont follow each side, and pSD covers the Activ by implant_margin nm on both edges.
-    The ground port is a Metal1 pin at the middle of the lower side.
+    The ground port is a Metal1 pin on the lower side, centred at pin_x (nm, the side's middle by default).
     """
     least_margin = round(drc_rule("pSD.c1") * 1000)
     if implant_margin < least_margin:
@@ -80,8 +80,10 @@ def guard_ring(inner, width=RING_WIDTH_NM, implant_margin=RING_IMPLANT_NM, net="
     ]
     shapes += [rect(side, "pSD") for side in implant]
 
-    middle = (x0 + x1) // 2
+    middle = (x0 + x1) // 2 if pin_x is None else pin_x
     middle -= middle % GRID_NM
+    if not x0 + TIE_PIN_NM // 2 <= middle <= x1 - TIE_PIN_NM // 2:
+        raise DrawError(f"guard ring pin at x = {middle} nm lies off the lower side of {inner}")
     pin, port = port_pin(net, "Metal1", (middle - TIE_PIN_NM // 2, y0 - width, middle + TIE_PIN_NM // 2, y0), width,
                          "ground")
     outer = (x0 - width - margin, y0 - width - margin, x1 + width + margin, y1 + width + margin)

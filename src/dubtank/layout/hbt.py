@@ -1,5 +1,6 @@
 import gdstk
 
+from dubtank.inductor.geometry import GRID_NM
 from dubtank.kit import drc_rule
 from dubtank.layout.draw import DrawError, Drawn, cut_rule, port_pin, rect, via_array
 from dubtank.layout.guard import box_around, guard_ring
@@ -14,7 +15,9 @@ STRIPE_PITCH_NM = 1850
 ACTIV_RING_NM = 3150  # outer edge of the device's own substrate Activ, beyond the first and last stripe
 ACTIV_RING_WIDTH_NM = 500
 BASE_PAD_NM = (-1260, -1020)
-STRAP_NM = (-785, 775)  # one grid step above the emitter metal, so the E label sits on the grid
+STRAP_NM = (-785, 775)  # one grid step above the emitter metal
+STRAP_VIA_ROWS_NM = 800  # two rows of Via2 between the strap's two metals
+E_LEAD_NM = 2000
 EMITTER_REACH_NM = 925  # emitter Metal2 past the first and last stripe
 
 # Wiring
@@ -56,14 +59,20 @@ def _via2(x0, y0, width, height):
     return via_array(x0, y0, width, height, cut_rule("Via2", "Vn.a", "Vn.b", "Vn.c", "Vn.c1", "Mn.c"))
 
 
+def _shared(lib, name):
+    """A device cell that an earlier cell of the library already holds, so that its name stays unique."""
+    return next((each for each in lib.cells if each.name == name), None) if lib is not None else None
+
+
 def pair_cell(name, per_side, nx, lib=None):
     """The cross-coupled npn13G2 pair in its guard ring, and the devices that the ring must surround.
 
     Returns the drawing and its group. Each side's collectors and bases are joined on Metal3 buses, collectors above
-    the row and bases below, and the emitters on one Metal2 strap.
+    the row and bases below. The emitters share a strap on Metal2 and Metal3, which a Metal2 lead from the row's
+    middle takes down past the base buses to the E port.
     """
     check_request(per_side, nx)
-    device = kit_device("npn13G2", f"npn13G2_nx{nx}", Nx=nx)
+    device = _shared(lib, f"npn13G2_nx{nx}") or kit_device("npn13G2", f"npn13G2_nx{nx}", Nx=nx)
     stretch = STRIPE_PITCH_NM * (nx - 1)
     pitch = stretch + 2 * ACTIV_RING_NM - ACTIV_RING_WIDTH_NM  # neighbours share their substrate Activ
     order = centroid_order(per_side)
@@ -72,8 +81,9 @@ def pair_cell(name, per_side, nx, lib=None):
     references = [gdstk.Reference(device, (index * pitch, 0)) for index in range(len(order))]
     cell.add(*references)
 
+    # the ring's pin sits a quarter along its lower side, clear of the emitter lead
     inner = box_around(references, RING_GAP_NM)
-    drawn_ring = guard_ring(inner)
+    drawn_ring = guard_ring(inner, pin_x=inner[0] + (inner[2] - inner[0]) // 4)
     cell.add(*drawn_ring.shapes)
     x_left = drawn_ring.outer[0] - LEAD_NM
     x_right = drawn_ring.outer[2] + LEAD_NM
@@ -116,9 +126,18 @@ def pair_cell(name, per_side, nx, lib=None):
         via2 += _via2(stub_left, bus, STUB_WIDTH_NM, BUS_WIDTH_NM)
         cell.add(*[rect(cut, "Via1") for cut in via1], *[rect(cut, "Via2") for cut in via2])
 
-    # emitter strap over every device's emitter Metal2, out to the left
+    # emitter strap over every device's emitter Metal2, doubled on Metal3, and a lead down from the row's middle
+    first = -EMITTER_REACH_NM
     last = (len(order) - 1) * pitch + stretch + EMITTER_REACH_NM
-    cell.add(rect((x_left, STRAP_NM[0], last, STRAP_NM[1]), "Metal2"))
+    cell.add(rect((first, STRAP_NM[0], last, STRAP_NM[1]), "Metal2"), rect((first, STRAP_NM[0], last, STRAP_NM[1]),
+                                                                             "Metal3"))
+    height = STRAP_VIA_ROWS_NM
+    lower = (STRAP_NM[0] + STRAP_NM[1] - height) // 2
+    lower -= lower % GRID_NM
+    cell.add(*[rect(cut, "Via2") for cut in _via2(first, lower, last - first, height)])
+    middle = (per_side * 2 - 1) * pitch // 2 + stretch // 2
+    lead = (middle - E_LEAD_NM // 2, buses["BN"] - BUS_GAP_NM - PIN_NM, middle + E_LEAD_NM // 2, STRAP_NM[0])
+    cell.add(rect(lead, "Metal2"))
 
     # ports: the left end carries CP and BN, the right end CN and BP, as the core's tank halves sit
     ports = []
@@ -128,14 +147,15 @@ def pair_cell(name, per_side, nx, lib=None):
         shapes, drawn = port_pin(port, "Metal3", (x0, y, x0 + PIN_NM, y + BUS_WIDTH_NM), BUS_WIDTH_NM, "inout")
         cell.add(*shapes)
         ports.append(drawn)
-    shapes, drawn = port_pin("E", "Metal2", (x_left, STRAP_NM[0], x_left + PIN_NM, STRAP_NM[1]),
-                             STRAP_NM[1] - STRAP_NM[0], "inout")
+    shapes, drawn = port_pin("E", "Metal2", (lead[0], lead[1], lead[2], lead[1] + PIN_NM), E_LEAD_NM, "inout")
     cell.add(*shapes)
     ports.append(drawn)
     ports.append(drawn_ring.port)
 
     if lib is not None:
-        lib.add(cell, device)
+        lib.add(cell)
+        if device.name not in {each.name for each in lib.cells}:
+            lib.add(device)
     group = Group("pair", tuple(Device(device.name, reference.origin[0] / 1000, reference.origin[1] / 1000)
                                 for reference in references))
     return Drawn(cell, tuple(ports)), group

@@ -45,8 +45,9 @@ def _device_gds(pcell, params):
     layout = kdb.Layout()
     layout.dbu = 0.001
     variant = layout.create_cell(pcell, LIBRARY, dict(params))
-    if variant is None:
-        raise KitError(f"the kit's {pcell} PCell refused {dict(params)}")
+    # A PCell that raises leaves an empty variant behind, and KLayout goes on
+    if variant is None or variant.bbox().empty():
+        raise KitError(f"the kit's {pcell} PCell drew nothing for {dict(params)}")
 
     # Flat copy, so the device reaches gdstk as one cell with no library proxy
     flat = kdb.Layout()

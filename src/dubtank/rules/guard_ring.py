@@ -59,12 +59,14 @@ def _layer(layout, cell, name, path):
 
 
 def ring_material(layout, cell, path=""):
-    """The merged rings of Activ under Metal1 outside NWell over a cell's hierarchy, its pSD and its Cont."""
+    """The merged rings of Activ under Metal1 outside NWell, nBuLay and nSD over a cell's hierarchy, with its pSD and
+    its Cont."""
     activ, psd, metal1, cont = (_layer(layout, cell, name, path) for name in NEEDED)
-    nwell = _layer(layout, cell, "NWell", path)
+    wells = _layer(layout, cell, "NWell", path) + _layer(layout, cell, "nBuLay", path) + _layer(layout, cell, "nSD",
+                                                                                                path)
 
     # A ring closed only at a kissing corner is open, so such corners are kept apart
-    rings = ((activ & metal1) - nwell).merged(True, 0)
+    rings = ((activ & metal1) - wells).merged(True, 0)
     return rings, psd, cont
 
 
@@ -116,8 +118,12 @@ def _find(device, placed):
     return None
 
 
-def judge(group, placed, holes):
-    """The verdict on one group, from the placements and ring holes of its cell."""
+def judge(group, placed, holes, others=()):
+    """The verdict on one group, from the placements and ring holes of its cell.
+
+    others holds (group name, device, box) of every other group's devices, none of which may share the group's own
+    ring, the innermost sound ring around all of it.
+    """
     boxes = []
     for device in group.devices:
         box = _find(device, placed)
@@ -132,6 +138,11 @@ def judge(group, placed, holes):
 
     count = len(group.devices)
     if len(best) == count:
+        own = min((hole for (hole, flaw), (inside, _) in zip(holes, held) if flaw is None and len(inside) == count),
+                  key=lambda hole: hole.area())
+        for name, device, box in others:
+            if not (kdb.Region(box) & own).is_empty():
+                return Verdict(group.name, False, f"group {group.name}: its ring also holds {device} of group {name}")
         return Verdict(group.name, True, f"group {group.name}: {count} devices inside one closed tie ring")
     if best:
         outside = next(device for index, device in enumerate(group.devices) if index not in best)
@@ -151,7 +162,9 @@ def check_cell(layout, cell, groups, path=""):
             raise GuardRingError(f"group {group.name} names no devices")
     holes = _holes(*ring_material(layout, cell, path))
     placed = placements(layout, cell)
-    return [judge(group, placed, holes) for group in groups]
+    found = [(group.name, device, _find(device, placed)) for group in groups for device in group.devices]
+    return [judge(group, placed, holes, [each for each in found if each[0] != group.name and each[2] is not None])
+            for group in groups]
 
 
 def check(path, groups):

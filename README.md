@@ -59,16 +59,17 @@ the kit's PCell):
 The devices are the kit's npn13G2 PCell, generated through KLayout from the kit under `$PDK_ROOT` at build time and
 never copied into the repository. They stand in one row in ABBA order, so both sides share one centroid, and
 neighbours share the substrate ring that the PCell draws. The collectors are joined on two Metal3 buses above the row,
-the bases on two below, and the emitters on one Metal2 strap. The nearer collector bus (CP) pairs with the farther base
-bus (BN) in the core's cross-coupling, so that both loops carry the same metal. A closed ptap ring (Activ, pSD, a row
-of Cont and Metal1 on each side) surrounds the row, and its Metal1 is the VSS port.
+the bases on two below, and the emitters on a strap of Metal2 and Metal3 with a lead from the row's middle. The
+nearer collector bus (CP) pairs with the farther base bus (BN) in the core's cross-coupling, so that both loops carry
+the same metal. A closed ptap ring (Activ, pSD, a row of Cont and Metal1 on each side) surrounds the row, and its
+Metal1 is the VSS port.
 
 | port | layer | direction | place |
 |---|---|---|---|
 | CP, BN | Metal3 | inout | left ends of the nearer collector bus and the farther base bus |
 | CN, BP | Metal3 | inout | right ends of the farther collector bus and the nearer base bus |
-| E | Metal2 | inout | left end of the emitter strap |
-| VSS | Metal1 | ground | middle of the guard ring's lower side |
+| E | Metal2 | inout | lower end of the emitter lead, below the base buses at the row's middle |
+| VSS | Metal1 | ground | a quarter along the guard ring's lower side |
 
 The mos, mim_array, trim_cell and resistor generators of the plan are not built yet and are listed in signoff/pending.
 

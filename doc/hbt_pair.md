@@ -17,12 +17,20 @@ Activ. Every device has a Metal2 stub up from its collector and one down from it
 - BP and BN below the row, BP nearer to it
 
 The nearer collector bus (CP) pairs with the farther base bus (BN), and CN with BP, so both cross-coupled loops are
-alike. A Metal2 strap runs over every device's emitter and carries E out to the left.
+alike. A strap of Metal2 and Metal3, joined by two rows of Via2, runs over every device's emitter. A Metal2 lead 2 um
+wide leaves it at the middle of the row and runs down past the base buses to the E port, so the tail current spreads
+from the centre. Taken at 88 mohm/sq for both metals (the kit's Magic extraction rules), the strap of hbt_pair_max
+has about 5 ohm from the lead to either end, and that of hbt_pair_typ well under 1 ohm. This is a hand estimate. No
+simulation includes the wiring's resistance, since Magic extracts none in the wires to an npn13G2.
+
+The ABBA order puts side P at both ends of the row, where the substrate ring is not shared. In signoff's pex of the
+gallery this leaves CN with more capacitance to VSS than CP (3.11 against 2.87 fF in hbt_pair_min, 33.65 against
+31.89 fF in hbt_pair_max), about 0.1% of a tank of 1 pF. No dummies are drawn.
 
 A ptap guard ring (Activ, Cont and Metal1 600 nm wide, with pSD) surrounds the row at 500 nm from the devices' pSD
-and is the VSS port, a Metal1 pin at the middle of its lower side. The buses run 2 um past the ring at both ends and the
-strap at the left end, where the ports are placed: CP, BN and E at the left, CN and BP at the right, as the core's tank
-halves sit.
+and is the VSS port, a Metal1 pin a quarter along its lower side, clear of the emitter lead. The buses run 2 um past
+the ring at both ends, where their ports are placed: CP and BN at the left, CN and BP at the right, as the core's tank
+halves sit. E is the lower end of the emitter lead.
 
 The schematic cells/hbt_pair_X.spice holds one npn13G2 line per placed device in the row's order, with the substrate
 terminal on VSS.
@@ -68,6 +76,8 @@ each node gives Y_diff = Y / 2, so the deck prints
 - the hand value with emitter degeneration, -gm / (2 (1 + gm re)), with re of one device read from the model
   (7.13 (4 / Nx) ohm) and divided by the devices per side
 - Re(Y_diff) at 10 MHz
+- g_core and c_node_core, the same two figures at 2.45 GHz with the core's first-cut coupling (0.18 pF from each
+  collector to the opposite base, 20 kohm from VB to each base)
 
 benches/pair_gm.py takes the cell's name, writes the deck into its own run folder (build/benches/pair_gm/CELL unless
 --out is given) with the include path relative to that folder, runs it through dubtank.sim.run_deck and prints the
@@ -88,6 +98,18 @@ At 0.6 mA per side and 2.45 GHz, typical corner, ngspice-45. The differences are
 | hbt_pair_min | -8.707 | -9.95 | -7.373 |
 | hbt_pair_typ | -9.942 | -7.15 | -8.756 |
 | hbt_pair_max | -11.49 | -3.40 | -11.12 |
+
+With the core's first-cut coupling the series capacitor divides both the drive to the opposite base and the load
+that the base puts on the tank node. These are the figures to size the core with, and the ones above are the limit of
+direct coupling.
+
+| cell | g_core (mS) | c_node_core (fF) |
+|---|---|---|
+| hbt_pair_min | -7.151 | 11.38 |
+| hbt_pair_typ | -7.854 | 28.73 |
+| hbt_pair_max | -0.7166 | 372.1 |
+
+hbt_pair_max loads 0.18 pF with several hundred fF of base capacitance, so it is of no use at that coupling.
 
 The figures were made at commit 79ac237, with the pair's generator, its cells in cells/ and this bench as uncommitted
 work on top of it, by the commands below from the top of the tree.
@@ -126,8 +148,10 @@ For hbt_pair_typ the zero-bias junctions of the model at Nx = 2 give 2 (cje + cb
 swing in antiphase and each node holds one on its own side and one on the other. Forward bias and gm tf raise Cbe
 from 4.3 to 7.6 fF per device, about 7 fF more per node. The simulated 59.6 fF lies above that, and the test takes 40
 to 80 fF as plausible, which rejects a lost or doubled factor of 2. For hbt_pair_max the same zero-bias sum is 852 fF
-against 854 fF simulated. For hbt_pair_min it is 22.7 fF against 36.6 fF simulated, and that difference has not been
-traced.
+against 854 fF simulated. For hbt_pair_min it is 22.7 fF against 36.6 fF simulated. An independent review traced the
+difference with changed copies of the model: without rb the figure falls to 28.9 fF, so about 8 fF comes from the
+phase that rb and Cbe give the transconductance, and most of the rest is the forward-biased Cbe with gm tf (26.7 fF
+summed from the operating point's junction values).
 
 The bench runs the schematic, so the drawn wiring is not in these figures. signoff's pex of the gallery cells finds
 20.5, 25.3 and 248 fF of wiring capacitance in hbt_pair_min, hbt_pair_typ and hbt_pair_max, summed over every net,
