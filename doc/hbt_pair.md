@@ -111,8 +111,8 @@ direct coupling.
 
 hbt_pair_max loads 0.18 pF with several hundred fF of base capacitance, so it is of no use at that coupling.
 
-The figures were made at commit 79ac237, with the pair's generator, its cells in cells/ and this bench as uncommitted
-work on top of it, by the commands below from the top of the tree.
+The figures were made at commit d98b220 by the commands below, from the top of the tree. The direct-coupling figures
+read the same at commit 3178ed8.
 
     export PATH=$PWD/build/venv/bin:$PATH PYTHONPATH=src PDK=ihp-sg13g2
     python benches/pair_gm.py hbt_pair_min
