@@ -27,11 +27,13 @@ that may have only 2 cores, so `make check` must stay under about 100 CPU minute
 | `taskset -c 0,1 make check` in the same clone, after `rm -rf build`, with a new empty HOME | 2 | 53.9 s | 70.6 s + 10.2 s |
 | `.ci/run` on a clean clone of commit 665e204, as above | 8 | 49.3 s | 109.7 s + 15.1 s |
 | `.ci/run` on a clean clone of commit 224b416, as above | 8 | 44.0 s | 94.6 s + 13.8 s |
+| `.ci/run` on a clean clone of commit bc8ad74, as above | 8 | 63.1 s | 134.7 s + 17.4 s |
+| `taskset -c 0,1 make check` in the same clone, after `rm -rf build`, with a new empty HOME | 2 | 95.6 s | 122.0 s + 15.9 s |
 
 The runs were made on 2026-12-25 on the development machine. From commit 8230780 on, `make check` also makes build/venv
 and installs the project and its packages from PyPI into it. The empty HOME holds no pip cache. `make venv` alone took
-18 s of wall time in the working tree at that commit. Most of the time is signoff's DRC and LVS of the six gallery
-spirals and the re-runs under the planted faults. The only bench so far, spiral_ac, is one AC point per corner and takes
+18 s of wall time in the working tree at that commit. Most of the time is signoff's DRC and LVS of the gallery cells
+(six spirals and, from commit 3178ed8 on, three HBT pairs) and the re-runs under the planted faults. The only bench so far, spiral_ac, is one AC point per corner and takes
 well under a second a run, so whether signoff runs benches in parallel is not measured yet.
 tests/test_q_invariant.py runs two ngspice decks of 60 spiral instances each and takes 5.7 to 6.3 s of CPU, ngspice
 included, when run alone under /usr/bin/time on the development machine.
