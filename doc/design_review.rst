@@ -994,7 +994,8 @@ change.
      - Held open by ``unbuilt:extraction_resimulation``.
    * - H9
      - Builds at once raced in the kit's PCell loader
-     - The kit's PCell library writes and deletes fixed file names such as /tmp/SVaricap_code_pre.py while it loads.
+     - The kit's PCell library writes and deletes fixed file names such as SVaricap_code_pre.py in the temporary
+       folder while it loads.
        In the clean-clone CI run of commit 3178ed8 signoff built its fault copies at once, and the build of
        ``underpass_via_at_crossings`` stopped with FileNotFoundError on that file, which signoff counts as no catch.
      - high
@@ -1034,9 +1035,9 @@ nodes from antiphase sources (within 0.5% of the bench). It did not run ``make c
      - ``tests/test_hbt.py`` (two pairs in one GDS, read back by KLayout).
    * - K3
      - The emitter strap was tapped at one end
-     - With the strap's resistance put in by hand, the far devices of hbt_pair_max carried 64.8 against 96.2 uA, and
-       g_diff and c_node moved by 6% and 24%; hbt_pair_typ moved by 0.2% and 2%. No extraction sees it, because Magic
-       gives no wire resistance at an npn13G2.
+     - With the strap's and buses' resistance from the sheet resistance added to the netlist, the far devices of
+       hbt_pair_max carried 64.8 against 96.2 uA, and g_diff and c_node moved by 6% and 24%. hbt_pair_typ moved by
+       0.2% and 2%. No extraction sees it, because Magic gives no wire resistance at an npn13G2.
      - medium
      - The strap is doubled on Metal3 and left by a lead at the row's middle, which puts about 5 ohm between the lead
        and either end of hbt_pair_max (a hand estimate, not simulated again).
