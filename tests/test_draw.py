@@ -118,3 +118,11 @@ def test_port_needs_a_known_direction_a_pin_layer_and_a_width():
         Port("A", "Activ", 0, 0, 1, "input")
     with pytest.raises(DrawError, match="must be positive"):
         Port("A", "Metal1", 0, 0, 0, "input")
+
+
+def test_via1_and_via2_rules_come_from_the_table():
+    assert (draw.via1().size, draw.via1().space, draw.via1().enclosure) == (190, 220, 10)
+    assert (draw.via2().size, draw.via2().space, draw.via2().enclosure) == (190, 220, 50)
+    # two columns of Via2 need 2 x 190 + 220 nm and the endcap on both sides
+    assert len(draw.via_array(0, 0, 700, 1000, draw.via2())) == 4
+    assert len(draw.via_array(0, 0, 695, 1000, draw.via2())) == 2

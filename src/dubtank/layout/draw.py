@@ -98,6 +98,23 @@ def contact():
     return cut_rule("Cont", "Cnt.a", "Cnt.b", "Cnt.c", array_rule="Cnt.b1")
 
 
+def via1():
+    """Via1 with the plain enclosures of Metal1 and Metal2; the endcap, V1.c1, is left to the caller."""
+    return cut_rule("Via1", "V1.a", "V1.b", "V1.c", "Mn.c")
+
+
+def via2():
+    """Via2 in Metal2 and Metal3, with the endcap enclosure on every side."""
+    return cut_rule("Via2", "Vn.a", "Vn.b", "Vn.c", "Vn.c1", "Mn.c")
+
+
+def check_implant_margin(margin):
+    """Refuse a pSD margin around a tie's Activ below pSD.c1, in nm."""
+    least_margin = _nm("pSD.c1")
+    if margin < least_margin:
+        raise DrawError(f"pSD margin {margin} nm is below pSD.c1 ({least_margin} nm)")
+
+
 def box(x0, y0, x1, y1):
     """A box in nm with its corners ordered and rounded to whole nm."""
     return (round(min(x0, x1)), round(min(y0, y1)), round(max(x0, x1)), round(max(y0, y1)))
@@ -171,9 +188,7 @@ def substrate_tie(x0, y0, length, width, implant_margin, rule, net="VSS"):
     pSD covers the Activ by implant_margin nm. The Metal1 pin, 1 um long at the strip's middle, carries the net's
     label. Returns the shapes and the ground port.
     """
-    least_margin = _nm("pSD.c1")
-    if implant_margin < least_margin:
-        raise DrawError(f"pSD margin {implant_margin} nm is below pSD.c1 ({least_margin} nm)")
+    check_implant_margin(implant_margin)
     length -= length % GRID_NM
     if length < TIE_PIN_NM:
         raise DrawError(f"a {length} nm tie is shorter than its {TIE_PIN_NM} nm pin")

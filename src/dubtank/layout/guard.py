@@ -1,8 +1,7 @@
 from dataclasses import dataclass
 
 from dubtank.inductor.geometry import GRID_NM
-from dubtank.kit import drc_rule
-from dubtank.layout.draw import TIE_PIN_NM, DrawError, contact, contact_column, port_pin, rect
+from dubtank.layout.draw import TIE_PIN_NM, DrawError, check_implant_margin, contact, contact_column, port_pin, rect
 
 RING_WIDTH_NM = 600
 RING_IMPLANT_NM = 100  # pSD beyond the ring's Activ, both edges
@@ -43,9 +42,7 @@ def guard_ring(inner, width=RING_WIDTH_NM, implant_margin=RING_IMPLANT_NM, net="
     Activ, Metal1 and a row of Cont follow each side, and pSD covers the Activ by implant_margin nm on both edges.
     The ground port is a Metal1 pin on the lower side, centred at pin_x (nm, the side's middle by default).
     """
-    least_margin = round(drc_rule("pSD.c1") * 1000)
-    if implant_margin < least_margin:
-        raise DrawError(f"pSD margin {implant_margin} nm is below pSD.c1 ({least_margin} nm)")
+    check_implant_margin(implant_margin)
     x0, y0, x1, y1 = inner
     if any(value % GRID_NM for value in (x0, y0, x1, y1, width)):
         raise DrawError(f"guard ring {inner} of width {width} nm is off the {GRID_NM} nm grid")

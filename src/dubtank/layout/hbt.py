@@ -2,7 +2,7 @@ import gdstk
 
 from dubtank.inductor.geometry import GRID_NM
 from dubtank.kit import drc_rule
-from dubtank.layout.draw import DrawError, Drawn, cut_rule, port_pin, rect, via_array
+from dubtank.layout.draw import DrawError, Drawn, port_pin, rect, via1, via2, via_array
 from dubtank.layout.guard import box_around, guard_ring
 from dubtank.layout.kitcells import kit_device
 from dubtank.rules.guard_ring import Device, Group
@@ -27,7 +27,7 @@ BUS_SPACE_NM = 1000
 RING_GAP_NM = 500  # device pSD to the guard ring's Activ
 BUS_GAP_NM = 1000  # guard ring's pSD to the nearer bus
 PIN_NM = 1000
-LEAD_NM = 2000  # buses and the emitter strap past the guard ring, where the ports are
+LEAD_NM = 2000  # buses past the guard ring, where their ports are
 
 
 def collector_pad_nm(nx):
@@ -50,13 +50,13 @@ def check_request(per_side, nx):
 
 def _via1_under(x0, y0, width, height):
     # Metal1's endcap (V1.c1) is met along the pad, so the row takes the pad's height with the plain enclosure
-    rule = cut_rule("Via1", "V1.a", "V1.b", "V1.c", "Mn.c")
+    rule = via1()
     endcap = round(max(drc_rule("V1.c1"), drc_rule("Vn.c1")) * 1000) - rule.enclosure
     return via_array(x0 + endcap, y0, width - 2 * endcap, height, rule)
 
 
 def _via2(x0, y0, width, height):
-    return via_array(x0, y0, width, height, cut_rule("Via2", "Vn.a", "Vn.b", "Vn.c", "Vn.c1", "Mn.c"))
+    return via_array(x0, y0, width, height, via2())
 
 
 def _shared(lib, name):
