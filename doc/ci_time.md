@@ -30,6 +30,7 @@ that may have only 2 cores, so `make check` must stay under about 100 CPU minute
 | `.ci/run` on a clean clone of commit bc8ad74, as above | 8 | 63.1 s | 134.7 s + 17.4 s |
 | `taskset -c 0,1 make check` in the same clone, after `rm -rf build`, with a new empty HOME | 2 | 95.6 s | 122.0 s + 15.9 s |
 | `.ci/run` on a clean clone of commit b3229df, as above | 8 | 48.9 s | 102.6 s + 17.2 s |
+| `.ci/run` on a clean clone of commit 9dfb598, as above | 8 | 46.6 s | 96.6 s + 16.0 s |
 
 The runs were made on 2026-12-25 on the development machine. From commit 8230780 on, `make check` also makes build/venv
 and installs the project and its packages from PyPI into it. The empty HOME holds no pip cache. `make venv` alone took
