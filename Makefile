@@ -8,7 +8,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PYTHONPATH := src
 
-.PHONY: all venv gallery extract tank views test remeasure wideline ringcheck signoff check study clean
+.PHONY: all venv gallery extract tank views test remeasure wideline ringcheck latchup signoff check study clean
 
 all: extract tank
 
@@ -63,11 +63,15 @@ wideline: gallery
 ringcheck: gallery
 	$(PYTHON) -m dubtank.gallery ringcheck --out build
 
+# Our own LU.b check: every N+ area outside a well within reach of a substrate tie
+latchup: gallery
+	$(PYTHON) -m dubtank.rules.latchup build/gds/*.gds
+
 signoff: extract
 	signoff run signoff/gallery.toml
 	signoff run signoff/vco_core.toml
 
-check: test remeasure wideline ringcheck signoff
+check: test remeasure wideline ringcheck latchup signoff
 
 # The generated notes of doc/; the optimiser study gates nothing
 study: venv

@@ -251,7 +251,10 @@ the fix that holds now.
      - A replica npn13G2, stacked on a diode-connected sg13_lv_nmos copy of the tail and supplied from VTANK, sets VB
        one VBE above that copy. The tail then keeps about the copy's drop at every temperature. This branch belongs
        to the bias mirror cell, and the tune bench reports the tail's lowest VDS next to VCE.
-     - Not built yet. Held open by ``unbuilt:base_bias`` and ``unbuilt:tail_mirror``.
+     - The mirror cell's bench at every corner: the tail keeps 0.243 to 0.250 V above its knee with an npn13G2
+       of Nx = 8 hanging from VB, and its VDS lies within 0.6 mV of the replica's VGS (the row mirror_headroom,
+       doc/mirror.md, T1 to T4). The tune bench, which is to print the tail's lowest VDS next to VCE, is not
+       built yet and is held open with its rows (``vco_core:spec:vce_peak`` and the others).
    * - R15
      - Slow plates corrupt the code sweep (superseded by R49)
      - The coarse MSB's 0.45 pF behind a 100 kohm hold settles with 45 ns. Stepping K sooner than about five of these
@@ -1090,3 +1093,120 @@ nodes from antiphase sources (within 0.5% of the bench). It did not run ``make c
      - low
      - The note names the commit that made its figures.
      - doc/hbt_pair.md.
+
+Findings of the tail mirror, the base bias, the resistors and the MIM arrays
+----------------------------------------------------------------------------
+
+These cases were found while the mirror, the poly resistor and the cap_cmim array generators, the mirror's bench and
+our latch-up check were built. The DRC, LVS and pex results are signoff's runs of scratch configurations on the working
+tree of this change and then of signoff/gallery.toml in ``make check``. The probes of T1 ran ngspice on mirror netlists
+outside the repository, and are not part of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 12 28 7 26 22
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The reference ran at the wrong drain voltage
+     - With IREF forced into VB and no cascode, the reference's drain sat at VB, about 1.2 V, while the tail's sat at
+       about 0.45 V. Channel-length modulation then gave a tail of 10.6 to 13.2 IREF for N = 16 over the drain range
+       0.2 to 0.6 V and the five corners.
+     - high
+     - A cascode (3 by 1 um, gate and drain on VB) holds the reference's drain at D0, about 0.5 V at tt. The tail
+       reads 13.90 to 16.46 IREF over the same range and corners.
+     - The row mirror_ratio_error of signoff/gallery.toml at every corner (doc/mirror.md); ``tests/test_mirror_bench.py``
+       (the ratio at equal drain voltages within 10% of N for the three cells).
+   * - T2
+     - The ratio moves with the tail's drain
+     - The tail's drain follows the pair's emitters, so its current over IREF falls to 13.90 at 0.2 V and sf_capbcs,
+       13.1% below N.
+     - medium
+     - None in the drawing. Our own row holds the error at 15%, so that the 2.4 mA clamp of the amplitude loop stays
+       below 2.76 mA, inside the 3 mA of the tail_current row.
+     - The row mirror_ratio_error (worst 13.12% at sf_capbcs).
+   * - T3
+     - The pair's base current comes out of IREF
+     - VB is both the mirror's input and the base feed, so the base current of an npn13G2 of Nx = 8 hanging from VB
+       lowers the tail by 0.6% at fast up to 5.0% at sf_capbcs.
+     - low
+     - None. The headroom is taken on the sweep's own curve, and the shares are written in doc/mirror.md. The
+       amplitude loop of a later step steers the tail through VB, so it sees this error as one more load.
+     - The bench's hang_ratio at every corner.
+   * - T4
+     - The replica's density holds only for one ratio
+     - The replica npn13G2 of Nx = 1 carries about 2 IREF, the pair's density (8 stripes at 16 IREF) only for N = 16.
+       At N = 12 the pair's VBE is about 7 mV below the replica's, which lowers the tail's VDS as much (a hand value).
+     - low
+     - None. The core uses N near 16, and the headroom row holds 0.24 V against 0.1 V.
+     - The row mirror_headroom (least 0.243 V at fast).
+   * - T5
+     - A narrow or short unit could not be drawn
+     - At a finger width of 0.3 um the drain's Via1 did not fit between the V1.c1 endcaps, and its Metal1 was
+       0.087 um2, under M1.d. At a length of 0.13 um the gate bar was narrower than a contact.
+     - medium
+     - The endcap counts the array's own enclosure, the drain's Metal1 grows below the Activ to M1.d's area, and a
+       short gate's bar is widened evenly about the gate. mirror_min is now the smallest allowed unit, and the
+       ground pin moved to the ring's left end, clear of the source stripes.
+     - signoff's drc and lvs of mirror_min; ``tests/test_mos.py`` (both range ends drawn). A scratch run of two more
+       edge cells (ratio 20 with 0.3 by 2 um units, and with 10 by 0.13 um units) passed drc and lvs once.
+   * - T6
+     - mirror_min cannot be biased
+     - Units of 0.3 by 0.13 um need 1.14 V of VGS at 100 uA, so VB sits at 1.95 V, above VTANK, and the replica
+       npn13G2 saturates. The cascode's gate and drain sit at 1.95 V as well.
+     - low
+     - None. mirror_min stands for the generator's smallest drawing, and the bench runs mirror_typ. The
+       generator does not check a bias, and the core will be sized by its own benches.
+     - ``tests/test_mirror_bench.py`` (VB of mirror_min against VBE plus VGS, 1.9477 V).
+   * - T7
+     - A bent resistor could be drawn broken
+     - Stripe spaces of 0.365 to 0.395 um let an rppd PCell stop part way, and wider spaces gave pSD.b and EXTB.b
+       notches, or an rhigh with an even bend count that Magic did not extract.
+     - medium
+     - The generator refuses a space above twice Rppd.b or Rhi.c (0.36 um), and reads the bend limit from the kit.
+     - ``tests/test_resistor.py`` (spaces just inside and past the limit, a PCell that stops part way).
+   * - T8
+     - A resistor's value is compared by no LVS
+     - signoff compares w and l and counts bends into the length, but not the resistance.
+     - low
+     - The model value is compared with the process specification's figures within 10% and with an ngspice
+       operating point within 2%.
+     - ``tests/test_resistor.py``; doc/resistor.md.
+   * - T9
+     - The MIM wiring moves the bank's ratios
+     - In mim_array_max the tracks add 9.2, 5.9, 5.5 and 5.7% to the four weights, so C1/C0 reads about 3% low and
+       C3/C0 3.2% low, about 2 Cf on 64 Cf. Neighbouring bottom-plate nets couple by up to 93 fF.
+     - medium
+     - None yet. The trim cell must weigh it against the monotonic and step_max rows.
+     - ``study:mim_array_wiring`` in signoff/pending; doc/mim_array.md.
+   * - T10
+     - The kit's smallest cmim breaks TM1.a
+     - Below a side of about 2.4 um the PCell draws TopMetal1 1.26 um wide, under 1.64 um.
+     - low
+     - The generator widens it to TM1.a.
+     - signoff's drc of mim_array_min (1.145 um units).
+   * - T11
+     - The MIM capacitance test cannot see one unit
+     - The kit's cap_cmim model and the process specification use the same area and fringe terms, so the 10%
+       comparison would pass one unit missing from 64.
+     - low
+     - The test also counts each weight's units.
+     - ``tests/test_mim.py``.
+   * - T12
+     - The kit's LU.b passes N+ that lies partly out of reach
+     - The kit's deck grows the ties in 0.5 um octagon steps to 20 um and flags only an N+ shape that touches none of
+       the grown area, so an N+ area whose far end lies beyond 20 um passes. Sizing by an octagon also misses three of
+       our four 20.005 um cases.
+     - medium
+     - Our own check finds the farthest point of each N+ area from the ties exactly (to 0.01 nm), requires a Cont in
+       each tie, and counts the npn13G2's collector Activ as N+, as the deck does. It can fail a layout that the
+       kit's DRC passes.
+     - ``tests/test_latchup.py`` (19.995 and 20.005 um at a far edge, a far corner, between two ties and among four);
+       ``make latchup`` on every gallery cell (worst 8.22 um, mirror_typ and mirror_max); the fault
+       ``mirror_ring_far`` of signoff/gallery.toml, a ring 21 um clear that make ringcheck passes and make latchup
+       fails.

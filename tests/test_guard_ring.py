@@ -160,12 +160,18 @@ def test_npn13G2_without_its_guard_ring_fails(tmp_path):
     assert str(verdict) == "FAIL group pair: npn13G2_nx1 at (0, 0) lies in no closed ring of Activ and Metal1"
 
 
+def _grouped():
+    return [name for name in gallery.CELLS if hasattr(gallery.cell(name), "groups") and gallery.cell(name).groups()]
+
+
 def test_gallery_groups_pass(tmp_path, capsys):
     gallery.build(tmp_path)
     assert gallery.ringcheck(tmp_path) == 0
     out = capsys.readouterr().out
     assert "PASS hbt_pair_max: group pair: 16 devices inside one closed tie ring" in out
-    assert "ringcheck: 3 passed, 0 failed" in out
+    assert "PASS mirror_max: group tail: 21 devices inside one closed tie ring" in out
+    assert {"hbt_pair_min", "mirror_min"} <= set(_grouped())
+    assert f"ringcheck: {len(_grouped())} passed, 0 failed" in out
 
 
 def test_gallery_ringcheck_fails_without_a_group_or_a_file(tmp_path, capsys, monkeypatch):
@@ -173,7 +179,7 @@ def test_gallery_ringcheck_fails_without_a_group_or_a_file(tmp_path, capsys, mon
     (tmp_path / "gds" / "hbt_pair_typ.gds").unlink()
     assert gallery.ringcheck(tmp_path) == 1
     out = capsys.readouterr().out
-    assert "FAIL hbt_pair_typ: " in out and "ringcheck: 2 passed, 1 failed" in out
+    assert "FAIL hbt_pair_typ: " in out and f"ringcheck: {len(_grouped()) - 1} passed, 1 failed" in out
 
     monkeypatch.setattr(gallery, "CELLS", {"spiral_sq_min": gallery.CELLS["spiral_sq_min"]})
     assert gallery.ringcheck(tmp_path) == 1

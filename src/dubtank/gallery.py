@@ -12,14 +12,19 @@ from dubtank.inductor.geometry import GeometryError, Spiral
 from dubtank.inductor.jenei import ModelError
 from dubtank.inductor.yue import load_substrate
 from dubtank.layout.connect import ConnectError, check_connectivity
-from dubtank.layout.designs import HbtPairDesign, SpiralDesign
+from dubtank.layout.designs import HbtPairDesign, MirrorDesign, SpiralDesign
 from dubtank.layout.measure import MeasureError, compare, measure
+from dubtank.layout.mim import MimArrayDesign
+from dubtank.layout.resistor import ResistorDesign
 from dubtank.rules.guard_ring import check as check_rings
 from dubtank.stack import load_stack
 
 GENERATORS = {
     "spiral": SpiralDesign,
     "hbt_pair": HbtPairDesign,
+    "mirror": MirrorDesign,
+    "resistor": ResistorDesign,
+    "mim_array": MimArrayDesign,
 }
 
 # Each generator at its smallest, a typical and its largest allowed parameters
@@ -33,6 +38,16 @@ CELLS = {
     "hbt_pair_min": ("hbt_pair", {"per_side": 2, "nx": 1}),
     "hbt_pair_typ": ("hbt_pair", {"per_side": 2, "nx": 2}),
     "hbt_pair_max": ("hbt_pair", {"per_side": 8, "nx": 10}),
+    "mirror_min": ("mirror", {"ratio": 12, "fingers": 1, "finger_width": 0.3, "length": 0.13}),
+    "mirror_typ": ("mirror", {"ratio": 16, "fingers": 2}),
+    "mirror_max": ("mirror", {"ratio": 20, "fingers": 4}),
+    "resistor_rppd_min": ("resistor", {"kind": "rppd", "w": 0.5, "l": 0.5}),
+    "resistor_rppd_typ": ("resistor", {"kind": "rppd", "w": 1, "l": 77.6}),
+    "resistor_rhigh_typ": ("resistor", {"kind": "rhigh", "w": 1, "l": 67.5}),
+    "resistor_rhigh_bent": ("resistor", {"kind": "rhigh", "w": 1, "l": 33.1, "bends": 1, "ps": 0.18}),
+    "mim_array_min": ("mim_array", {"weights": (1,), "side": 1.145}),
+    "mim_array_typ": ("mim_array", {"weights": (1, 2, 4), "side": 1.915}),
+    "mim_array_max": ("mim_array", {"weights": (8, 16, 32, 64), "side": 1.915}),
 }
 
 GENERATOR = "python3 -m dubtank.gallery build"

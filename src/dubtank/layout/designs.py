@@ -3,6 +3,8 @@ from dubtank.inductor.geometry import Spiral
 from dubtank.inductor.yue import load_substrate
 from dubtank.layout.hbt import check_request as check_pair
 from dubtank.layout.hbt import pair_cell, pair_schematic
+from dubtank.layout.mos import check_request as check_mirror
+from dubtank.layout.mos import mirror_cell, mirror_schematic
 from dubtank.layout.spiral import spiral_cell
 from dubtank.stack import load_stack
 
@@ -53,3 +55,33 @@ class HbtPairDesign:
     def schematic(self, generator):
         pins = [port.name for port in self.draw().ports]
         return pair_schematic(self.name, self.per_side, self.nx, generator, pins)
+
+
+class MirrorDesign:
+    """The sg13_lv_nmos tail mirror with its base-bias branch in one guard ring (ports VB, TAIL, VTANK, VSS).
+
+    ratio is the tail's unit count against the reference device's one; each unit has fingers of finger_width by
+    length um.
+    """
+    kind = "mirror"
+
+    def __init__(self, name, ratio, fingers, finger_width=10.0, length=2.0):
+        check_mirror(ratio, fingers, finger_width, length)
+        self.name = name
+        self.ratio = ratio
+        self.fingers = fingers
+        self.finger_width = finger_width
+        self.length = length
+
+    def _sizes(self):
+        return self.ratio, self.fingers, self.finger_width, self.length
+
+    def draw(self, lib=None):
+        return mirror_cell(self.name, *self._sizes(), lib)[0]
+
+    def groups(self):
+        return (mirror_cell(self.name, *self._sizes())[1],)
+
+    def schematic(self, generator):
+        pins = [port.name for port in self.draw().ports]
+        return mirror_schematic(self.name, *self._sizes(), generator, pins)

@@ -4,6 +4,7 @@ import gdstk
 LAYERS = {
     "Activ": (1, 0),
     "Activ.nofill": (1, 23),
+    "GatPoly": (5, 0),
     "GatPoly.nofill": (5, 23),
     "Cont": (6, 0),
     "Metal1": (8, 0),
@@ -30,6 +31,7 @@ LAYERS = {
     "nBuLay": (32, 0),
     "EmWind": (33, 0),
     "PWell.block": (46, 21),
+    "DigiSub": (60, 0),
     "Via3": (49, 0),
     "Metal4": (50, 0),
     "Metal4.nofill": (50, 23),

@@ -1,8 +1,9 @@
 # dubtank
 
 dubtank draws RF tank parts for the IHP SG13G2 PDK from a few targets and takes them through sign-off. The first parts
-are a square or octagonal spiral inductor on TopMetal2 with a TopMetal1 underpass and a cross-coupled npn13G2 pair in
-its guard ring. A trimmed npn13G2 LC VCO core for
+are a square or octagonal spiral inductor on TopMetal2 with a TopMetal1 underpass, a cross-coupled npn13G2 pair in
+its guard ring, the sg13_lv_nmos tail mirror with the base bias, the poly resistors that feed the bases and cap_cmim
+arrays. A trimmed npn13G2 LC VCO core for
 2.40 to 2.50 GHz will be built from these parts.
 
 ## Commands
@@ -10,7 +11,7 @@ its guard ring. A trimmed npn13G2 LC VCO core for
 | command | what it does |
 |---|---|
 | `make` | builds every layout and netlist from source into build/, with each spiral's own extracted netlist, and the tank spiral for specs/vco_core.toml (build/tank/tank.json) |
-| `make check` | runs pytest, the re-measure check, our wide-line and guard-ring checks on every gallery cell and every signoff configuration |
+| `make check` | runs pytest, the re-measure check, our wide-line, guard-ring and latch-up checks on every gallery cell and every signoff configuration |
 
 `make views` refreshes the committed schematics in cells/ and the spiral model in models/ from a fresh build.
 `.ci/run` installs the system packages that CI needs, prints signoff/pending and runs `make check`.
@@ -28,8 +29,8 @@ put build/venv/bin first on the PATH.
 |---|---|
 | dubtank.kit, dubtank.stack | the kit's location and rule table, and the metal and oxide stack from its ITF file and process specification |
 | dubtank.inductor | spiral geometry, Jenei's Ls, the Greenhouse summation, the Yue model, the searches, the optimiser and the model writer |
-| dubtank.layout | the generators (spiral, hbt_pair, guard ring) and their shared drawing helpers (draw.py: via arrays, contact rows, substrate ties, ports), the kit's PCells read at build time (kitcells.py), the design objects, the re-measure and connectivity checks, the GDS loader and a GDS XOR |
-| dubtank.rules | our wide-line and guard-ring checks |
+| dubtank.layout | the generators (spiral, hbt_pair, mirror, resistor, mim_array, guard ring) and their shared drawing helpers (draw.py: via arrays, contact rows, substrate ties, ports), the kit's PCells read at build time (kitcells.py), the design objects, the re-measure and connectivity checks, the GDS loader and a GDS XOR |
+| dubtank.rules | our wide-line, guard-ring and latch-up checks |
 | dubtank.gallery | the gallery cells and the commands that build, extract and re-measure them |
 | dubtank.vco | the core's targets and its tank |
 | dubtank.sim, dubtank.cli | ngspice runs, and the `dubtank` command |
@@ -71,7 +72,49 @@ Metal1 is the VSS port.
 | E | Metal2 | inout | lower end of the emitter lead, below the base buses at the row's middle |
 | VSS | Metal1 | ground | a quarter along the guard ring's lower side |
 
-The mos, mim_array, trim_cell and resistor generators of the plan are not built yet and are listed in signoff/pending.
+A mirror is the core's sg13_lv_nmos tail with its reference and the base-bias branch, drawn from the tail's unit
+count against the reference's one (ratio, even, 12 to 20), the fingers per unit (1 to 4), the finger width (0.3 to 10
+um on a 10 nm multiple, 10 unless set) and the gate length (at least 0.13 um, 2 unless set):
+
+    python3 -m dubtank.gallery draw mirror tail ratio=16 fingers=2
+
+Every unit is the kit's nmos PCell. One row holds a dummy, half the tail, a diode replica, the reference, a diode
+replica, the other half and a dummy, so the tail and the reference share one centroid. A cascode (3 by 1 um) holds
+the reference's drain near the tail's, and a replica npn13G2 of Nx = 1 sits on the replicas with its base on VB, so
+that VB is the replica's VBE above the tail's VGS. IREF flows into VB, which is the mirror's input node. A closed ptap
+ring surrounds the cell, and `make ringcheck` checks that it surrounds the tail group. doc/mirror.md gives the design
+and its figures.
+
+| port | layer | direction | place |
+|---|---|---|---|
+| VB | Metal3 | input | right end of the farthest bus; IREF flows in, and the bases are fed from it |
+| TAIL | Metal3 | inout | left end of the middle bus, the tail's drain |
+| VTANK | Metal2 | supply | upper end of the replica npn13G2's collector lead |
+| VSS | Metal1 | ground | the guard ring's lower side, at its left end |
+
+A resistor is the kit's rppd or rhigh PCell, which feeds VB to a base, drawn from its kind, width, length, bends and
+stripe space in um within the kit's own ranges:
+
+    python3 -m dubtank.gallery draw resistor r_feed kind=rppd w=1 l=77.6
+
+The PCell draws the EXTBlock and, for rhigh, the nSD that Magic's own resistors lack, and the generator refuses a
+device without them. A bent resistor's stripes must stand close enough for their implants to merge (a space of at most
+twice Rppd.b or Rhi.c). The schematic's comment gives the kit's typical value at 27 C (doc/resistor.md).
+
+| port | layer | direction | place |
+|---|---|---|---|
+| A, B | Metal1 | inout | past each contact pad |
+| VSS | Metal1 | ground | the ptap strip on the resistor's left |
+
+A mim_array is a grid of identical cap_cmim units of one side (1.145 um or more, 1.915 um unless set) in binary or
+other weights, each weight one capacitor in common centroid, with a ring of dummy units and a ptap ring:
+
+    python3 -m dubtank.gallery draw mim_array fine_bank weights=1,2,4
+
+Its ports are T0, T1, ... (top plates) and B0, B1, ... (bottom plates) on Metal3 and VSS on the tie ring
+(doc/mim_array.md).
+
+The trim_cell generator of the plan is not built yet and is listed in signoff/pending.
 
 ## Spiral
 
@@ -133,6 +176,11 @@ through the inner TopVia2 array. doc/geometry.md defines the sizes.
 `make ringcheck` runs our own check, src/dubtank/rules/guard_ring.py, on every gallery cell whose design object names
 device groups. It finds a closed ring of tie diffusion with its Metal1 and contacts around each group in the GDS
 (doc/hbt_pair.md).
+
+## Latch-up check
+
+`make latchup` runs our own LU.b script, src/dubtank/rules/latchup.py, on every gallery GDS. Every part of an N+ area
+outside an NWell must lie within 20 um of a substrate tie, and a GDS that cannot be read fails.
 
 ## Wide-line check
 
