@@ -3,6 +3,7 @@ from pathlib import Path
 
 import pytest
 
+from dubtank import gallery
 from dubtank.inductor.yue import load_substrate
 from dubtank.stack import load_stack
 
@@ -15,6 +16,14 @@ def stack():
 @pytest.fixture(scope="session")
 def substrate(stack):
     return load_substrate(stack)
+
+
+@pytest.fixture(scope="session")
+def built(tmp_path_factory):
+    """Every gallery cell's GDS and schematic, built once for the tests that only read them."""
+    out = tmp_path_factory.mktemp("gallery")
+    gallery.build(out)
+    return out
 
 
 def load_bench(name):

@@ -140,13 +140,6 @@ def port_problems(path, ports):
     return problems
 
 
-@pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    out = tmp_path_factory.mktemp("gallery")
-    gallery.build(out)
-    return out
-
-
 @pytest.mark.parametrize("name", list(gallery.CELLS))
 def test_every_port_lies_on_its_metal(built, name):
     ports = gallery.cell(name).draw().ports

@@ -6,14 +6,15 @@ from pathlib import Path
 
 import pytest
 
-from cases.latchup_cells import cases, garbled, nested_cases, no_cell, truncated, two_tops, write
+from conftest import load_case
 from dubtank import gallery
 from dubtank.kit import kit_root
 from dubtank.rules import latchup
 from dubtank.rules.latchup import LatchUpError, check, main, worst
 
 ROOT = Path(__file__).resolve().parents[1]
-CASES = cases()
+cells = load_case("latchup_cells")
+CASES = cells.cases()
 TABLE = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
 
 
@@ -25,7 +26,7 @@ def found(violations):
 
 @pytest.mark.parametrize("name", list(CASES))
 def test_case(tmp_path, name):
-    path = write(tmp_path / f"{name}.gds", CASES[name].cell)
+    path = cells.write(tmp_path / f"{name}.gds", CASES[name].cell)
     violations = check(path)
     assert [box for box, _ in found(violations)] == [box for box, _ in CASES[name].expected]
     assert [distance for _, distance in found(violations)] == pytest.approx(
@@ -34,7 +35,7 @@ def test_case(tmp_path, name):
 
 @pytest.mark.parametrize("name", [name for name, case in CASES.items() if not case.expected])
 def test_worst_of_a_passing_case(tmp_path, name):
-    distance = worst(write(tmp_path / f"{name}.gds", CASES[name].cell))
+    distance = worst(cells.write(tmp_path / f"{name}.gds", CASES[name].cell))
     if CASES[name].worst is None:
         assert distance is None
     else:
@@ -42,29 +43,29 @@ def test_worst_of_a_passing_case(tmp_path, name):
 
 
 def test_worst_without_a_tie_is_infinite(tmp_path):
-    assert worst(write(tmp_path / "no_tie.gds", CASES["no_tie"].cell)) == float("inf")
+    assert worst(cells.write(tmp_path / "no_tie.gds", CASES["no_tie"].cell)) == float("inf")
 
 
-@pytest.mark.parametrize("name", list(nested_cases()))
+@pytest.mark.parametrize("name", list(cells.nested_cases()))
 def test_nested_case(tmp_path, name):
-    top, child, expected = nested_cases()[name]
-    assert found(check(write(tmp_path / f"{name}.gds", top, child))) == list(expected)
+    top, child, expected = cells.nested_cases()[name]
+    assert found(check(cells.write(tmp_path / f"{name}.gds", top, child))) == list(expected)
 
 
 def test_farthest_point_is_named(tmp_path):
-    [violation] = check(write(tmp_path / "ridge.gds", CASES["ridge_20005"].cell))
+    [violation] = check(cells.write(tmp_path / "ridge.gds", CASES["ridge_20005"].cell))
     assert violation.point_um == pytest.approx((0, 16.004), abs=1e-4)
-    [violation] = check(write(tmp_path / "centre.gds", CASES["centre_20005"].cell))
+    [violation] = check(cells.write(tmp_path / "centre.gds", CASES["centre_20005"].cell))
     assert violation.point_um == pytest.approx((0, 0), abs=1e-4)
 
 
 # FILES THAT CANNOT BE CHECKED
 
 @pytest.mark.parametrize("draw, reason", [
-    (garbled, "not a GDS stream"),
-    (truncated, "cannot be read as GDS"),
-    (no_cell, "expected exactly one top cell, found 0"),
-    (two_tops, "expected exactly one top cell, found 2"),
+    (cells.garbled, "not a GDS stream"),
+    (cells.truncated, "cannot be read as GDS"),
+    (cells.no_cell, "expected exactly one top cell, found 0"),
+    (cells.two_tops, "expected exactly one top cell, found 2"),
 ])
 def test_unreadable_file_fails(tmp_path, draw, reason):
     with pytest.raises(LatchUpError, match=reason):
@@ -82,7 +83,7 @@ def test_missing_rule_fails(tmp_path, monkeypatch):
     table = tmp_path / "ihp-sg13g2" / TABLE
     table.parent.mkdir(parents=True)
     table.write_text(json.dumps(rules))
-    path = write(tmp_path / "edge.gds", CASES["edge_19995"].cell)
+    path = cells.write(tmp_path / "edge.gds", CASES["edge_19995"].cell)
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(LatchUpError, match="rule LU.b is not in the kit's rule table"):
         check(path)
@@ -91,17 +92,10 @@ def test_missing_rule_fails(tmp_path, monkeypatch):
 def test_undecided_region_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(latchup, "MAX_CELLS", 2)
     with pytest.raises(LatchUpError, match=r"N\+ at \(-11.997, 0.5; 11.997, 15.996\) is undecided after 2 cells"):
-        check(write(tmp_path / "ridge.gds", CASES["ridge_19995"].cell))
+        check(cells.write(tmp_path / "ridge.gds", CASES["ridge_19995"].cell))
 
 
 # GALLERY
-
-@pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    out = tmp_path_factory.mktemp("gallery")
-    gallery.build(out)
-    return out
-
 
 @pytest.mark.parametrize("name", list(gallery.CELLS))
 def test_gallery_cell_passes(built, name):
@@ -111,7 +105,7 @@ def test_gallery_cell_passes(built, name):
 # COMMAND LINE
 
 def test_command_line_fails_a_far_region(tmp_path):
-    path = write(tmp_path / "corner_20005.gds", CASES["corner_20005"].cell)
+    path = cells.write(tmp_path / "corner_20005.gds", CASES["corner_20005"].cell)
     environment = dict(os.environ, PYTHONPATH="src", PDK="ihp-sg13g2")
     result = subprocess.run([sys.executable, "-m", "dubtank.rules.latchup", str(path)], cwd=ROOT,
                             env=environment, capture_output=True, text=True, timeout=60, check=False)
@@ -124,10 +118,10 @@ def test_command_line_fails_a_far_region(tmp_path):
 
 
 def test_command_line_names_each_file(tmp_path, capsys):
-    good = write(tmp_path / "edge_19995.gds", CASES["edge_19995"].cell)
-    bare = write(tmp_path / "tie_only.gds", CASES["tie_only"].cell)
-    lonely = write(tmp_path / "no_tie.gds", CASES["no_tie"].cell)
-    bad = garbled(tmp_path / "garbled.gds")
+    good = cells.write(tmp_path / "edge_19995.gds", CASES["edge_19995"].cell)
+    bare = cells.write(tmp_path / "tie_only.gds", CASES["tie_only"].cell)
+    lonely = cells.write(tmp_path / "no_tie.gds", CASES["no_tie"].cell)
+    bad = cells.garbled(tmp_path / "cells.garbled.gds")
     missing = tmp_path / "missing.gds"
     assert main([str(good), str(bare)]) == 0
     assert main([str(good), str(lonely), str(bad), str(missing)]) == 1

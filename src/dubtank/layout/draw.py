@@ -103,6 +103,13 @@ def via1():
     return cut_rule("Via1", "V1.a", "V1.b", "V1.c", "Mn.c")
 
 
+def via1_under(x0, y0, width, height):
+    """Via1 cuts along a Metal1 pad of the kit's PCells, with Metal1's endcap (V1.c1) at both ends."""
+    rule = via1()
+    endcap = round(max(drc_rule("V1.c1"), drc_rule("Vn.c1")) * 1000) - rule.enclosure
+    return via_array(x0 + endcap, y0, width - 2 * endcap, height, rule)
+
+
 def via2():
     """Via2 in Metal2 and Metal3, with the endcap enclosure on every side."""
     return cut_rule("Via2", "Vn.a", "Vn.b", "Vn.c", "Vn.c1", "Mn.c")

@@ -2,9 +2,9 @@ import gdstk
 
 from dubtank.inductor.geometry import GRID_NM
 from dubtank.kit import drc_rule
-from dubtank.layout.draw import DrawError, Drawn, port_pin, rect, via1, via2, via_array
+from dubtank.layout.draw import DrawError, Drawn, port_pin, rect, via1_under, via2, via_array
 from dubtank.layout.guard import box_around, guard_ring
-from dubtank.layout.kitcells import kit_device
+from dubtank.layout.kitcells import add_cell, held, kit_device
 from dubtank.rules.guard_ring import Device, Group
 
 NX_RANGE = (1, 10)  # the kit's npn13G2 PCell
@@ -48,20 +48,8 @@ def check_request(per_side, nx):
                         f"for a common centroid")
 
 
-def _via1_under(x0, y0, width, height):
-    # Metal1's endcap (V1.c1) is met along the pad, so the row takes the pad's height with the plain enclosure
-    rule = via1()
-    endcap = round(max(drc_rule("V1.c1"), drc_rule("Vn.c1")) * 1000) - rule.enclosure
-    return via_array(x0 + endcap, y0, width - 2 * endcap, height, rule)
-
-
 def _via2(x0, y0, width, height):
     return via_array(x0, y0, width, height, via2())
-
-
-def _shared(lib, name):
-    """A device cell that an earlier cell of the library already holds, so that its name stays unique."""
-    return next((each for each in lib.cells if each.name == name), None) if lib is not None else None
 
 
 def pair_cell(name, per_side, nx, lib=None):
@@ -72,7 +60,7 @@ def pair_cell(name, per_side, nx, lib=None):
     middle takes down past the base buses to the E port.
     """
     check_request(per_side, nx)
-    device = _shared(lib, f"npn13G2_nx{nx}") or kit_device("npn13G2", f"npn13G2_nx{nx}", Nx=nx)
+    device = held(lib, f"npn13G2_nx{nx}") or kit_device("npn13G2", f"npn13G2_nx{nx}", Nx=nx)
     stretch = STRIPE_PITCH_NM * (nx - 1)
     pitch = stretch + 2 * ACTIV_RING_NM - ACTIV_RING_WIDTH_NM  # neighbours share their substrate Activ
     order = centroid_order(per_side)
@@ -112,14 +100,14 @@ def pair_cell(name, per_side, nx, lib=None):
 
         # collector up to its bus; stubs stop at their Via1 to keep the wide-line space to the emitter strap
         bus = buses[f"C{suffix}"]
-        via1 = _via1_under(stub_left, collector[0], STUB_WIDTH_NM, collector[1] - collector[0])
+        via1 = via1_under(stub_left, collector[0], STUB_WIDTH_NM, collector[1] - collector[0])
         start = min(cut[1] for cut in via1) - enclosure
         cell.add(rect((stub_left, start, stub_left + STUB_WIDTH_NM, bus + BUS_WIDTH_NM), "Metal2"))
         via2 = _via2(stub_left, bus, STUB_WIDTH_NM, BUS_WIDTH_NM)
 
         # base down to its bus
         bus = buses[f"B{suffix}"]
-        below = _via1_under(stub_left, BASE_PAD_NM[0], STUB_WIDTH_NM, BASE_PAD_NM[1] - BASE_PAD_NM[0])
+        below = via1_under(stub_left, BASE_PAD_NM[0], STUB_WIDTH_NM, BASE_PAD_NM[1] - BASE_PAD_NM[0])
         end = max(cut[3] for cut in below) + enclosure
         cell.add(rect((stub_left, bus, stub_left + STUB_WIDTH_NM, end), "Metal2"))
         via1 += below
@@ -153,9 +141,7 @@ def pair_cell(name, per_side, nx, lib=None):
     ports.append(drawn_ring.port)
 
     if lib is not None:
-        lib.add(cell)
-        if device.name not in {each.name for each in lib.cells}:
-            lib.add(device)
+        add_cell(lib, cell, [device])
     group = Group("pair", tuple(Device(device.name, reference.origin[0] / 1000, reference.origin[1] / 1000)
                                 for reference in references))
     return Drawn(cell, tuple(ports)), group

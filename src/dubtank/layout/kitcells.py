@@ -72,3 +72,18 @@ def kit_device(pcell, name, **params):
         raise KitError(f"the kit's {pcell} PCell gave {len(cells)} cells, not one")
     cells[0].name = name
     return cells[0]
+
+
+def held(lib, name):
+    """The cell of that name that the library already holds, or None, so that a device cell's name stays unique."""
+    return next((each for each in lib.cells if each.name == name), None) if lib is not None else None
+
+
+def add_cell(lib, cell, devices):
+    """Add a drawn cell to the library with each of its device cells that the library lacks."""
+    lib.add(cell)
+    names = {each.name for each in lib.cells}
+    for device in devices:
+        if device.name not in names:
+            lib.add(device)
+            names.add(device.name)

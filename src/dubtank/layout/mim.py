@@ -7,10 +7,9 @@ import gdstk
 
 from dubtank.inductor.geometry import GRID_NM
 from dubtank.kit import KitError, drc_rule, kit_root
-from dubtank.layout.draw import DrawError, Drawn, cut_rule, port_pin, rect, via_array
+from dubtank.layout.draw import DrawError, Drawn, cut_rule, port_pin, rect, via1_under, via_array
 from dubtank.layout.guard import RING_WIDTH_NM, guard_ring
-from dubtank.layout.hbt import _shared, _via1_under
-from dubtank.layout.kitcells import kit_device
+from dubtank.layout.kitcells import add_cell, held, kit_device
 from dubtank.layout.layers import LAYERS
 from dubtank.rules.guard_ring import Device, Group
 from dubtank.stack import NUMBER, SPEC_FILE, StackError, read_spec_text, spec_section
@@ -324,7 +323,7 @@ def mim_cell(name, weights, side, lib=None):
     side_nm = round(side * 1000)
     grid = placement(weights)
     frame = tile(side_nm, len(weights))
-    device = _shared(lib, _device_name(side_nm)) or _kit_cell(side_nm)
+    device = held(lib, _device_name(side_nm)) or _kit_cell(side_nm)
     rows, columns = len(grid), len(grid[0])
     px, py = frame.pitch_x, frame.pitch_y
     count = len(weights)
@@ -414,9 +413,7 @@ def mim_cell(name, weights, side, lib=None):
     ports.append(drawn_ring.port)
 
     if lib is not None:
-        lib.add(cell)
-        if device.name not in {each.name for each in lib.cells}:
-            lib.add(device)
+        add_cell(lib, cell, [device])
     group = Group("units", tuple(Device(device.name, reference.origin[0] / 1000, reference.origin[1] / 1000)
                                  for reference in references))
     return Drawn(cell, tuple(ports)), group
@@ -425,7 +422,7 @@ def mim_cell(name, weights, side, lib=None):
 def _stack(x0, y0, width, height):
     """Via1 to Via3 with their Metal2 and Metal3 pads, from a Metal4 track down to the ring's Metal1."""
     shapes = [rect((x0, y0, x0 + width, y0 + height), layer) for layer in ("Metal2", "Metal3")]
-    shapes += [rect(cut, "Via1") for cut in _via1_under(x0, y0, width, height)]
+    shapes += [rect(cut, "Via1") for cut in via1_under(x0, y0, width, height)]
     for layer in ("Via2", "Via3"):
         shapes += [rect(cut, layer) for cut in via_array(x0, y0, width, height, _via(layer))]
     return shapes

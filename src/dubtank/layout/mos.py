@@ -2,10 +2,10 @@ import gdstk
 
 from dubtank.inductor.geometry import GRID_NM
 from dubtank.kit import drc_rule
-from dubtank.layout.draw import DrawError, Drawn, cut_rule, port_pin, rect, via1, via2, via_array
+from dubtank.layout.draw import DrawError, Drawn, cut_rule, port_pin, rect, via1, via1_under, via2, via_array
 from dubtank.layout.guard import box_around, guard_ring
-from dubtank.layout.hbt import BASE_PAD_NM, _shared, _via1_under, collector_pad_nm
-from dubtank.layout.kitcells import kit_device
+from dubtank.layout.hbt import BASE_PAD_NM, collector_pad_nm
+from dubtank.layout.kitcells import add_cell, held, kit_device
 from dubtank.rules.guard_ring import Device, Group
 
 RATIO_RANGE = (12, 20)
@@ -72,7 +72,7 @@ def _unit_params(finger_width, fingers, length):
 
 def _device(lib, finger_width, fingers, length):
     name = f"nmos_w{round(finger_width * fingers * 1000)}n_l{round(length * 1000)}n_ng{fingers}"
-    return _shared(lib, name) or kit_device("nmos", name, **_unit_params(finger_width, fingers, length))
+    return held(lib, name) or kit_device("nmos", name, **_unit_params(finger_width, fingers, length))
 
 
 def _stripes(fingers, length_nm):
@@ -172,7 +172,7 @@ def mirror_cell(name, ratio, fingers, finger_width, length, lib=None):
     length_nm = round(length * 1000)
     unit = _device(lib, finger_width, fingers, length)
     cascode = _device(lib, CASCODE["w"], CASCODE["fingers"], CASCODE["l"])
-    npn = _shared(lib, f"npn13G2_nx{REPLICA_NX}") or kit_device("npn13G2", f"npn13G2_nx{REPLICA_NX}", Nx=REPLICA_NX)
+    npn = held(lib, f"npn13G2_nx{REPLICA_NX}") or kit_device("npn13G2", f"npn13G2_nx{REPLICA_NX}", Nx=REPLICA_NX)
 
     cell = gdstk.Cell(name)
     order = row_order(ratio)
@@ -229,12 +229,12 @@ def mirror_cell(name, ratio, fingers, finger_width, length, lib=None):
     cell.add(rect((first_gate[0], first_gate[1], last_gate[2], last_gate[3]), "Metal1"))
 
     # emitter of the replica npn13G2 to the rail, over the right dummy on Metal2
-    rail_cuts = _via1_under(last_gate[2] - LEAD_WIDTH_NM, first_gate[1], LEAD_WIDTH_NM, first_gate[3] - first_gate[1])
+    rail_cuts = via1_under(last_gate[2] - LEAD_WIDTH_NM, first_gate[1], LEAD_WIDTH_NM, first_gate[3] - first_gate[1])
     cell.add(*[rect(cut, "Via1") for cut in rail_cuts])
     cell.add(rect((last_gate[2] - LEAD_WIDTH_NM, first_gate[1], npn_x, first_gate[3]), "Metal2"))
 
     # npn13G2 base down to VB, collector up to the VTANK port
-    base = _via1_under(npn_x - LEAD_WIDTH_NM // 2, rail_y + BASE_PAD_NM[0], LEAD_WIDTH_NM,
+    base = via1_under(npn_x - LEAD_WIDTH_NM // 2, rail_y + BASE_PAD_NM[0], LEAD_WIDTH_NM,
                        BASE_PAD_NM[1] - BASE_PAD_NM[0])
     enclosure = round(drc_rule("Mn.c") * 1000)
     base_top = max(cut[3] for cut in base) + enclosure
@@ -242,7 +242,7 @@ def mirror_cell(name, ratio, fingers, finger_width, length, lib=None):
     cell.add(*[rect(cut, "Via1") for cut in base], *_via2_at(npn_x - LEAD_WIDTH_NM // 2, LEAD_WIDTH_NM, buses["VB"]))
     spans["VB"] += [npn_x - LEAD_WIDTH_NM // 2, npn_x + LEAD_WIDTH_NM // 2]
     collector = collector_pad_nm(REPLICA_NX)
-    upper = _via1_under(npn_x - LEAD_WIDTH_NM // 2, rail_y + collector[0], LEAD_WIDTH_NM, collector[1] - collector[0])
+    upper = via1_under(npn_x - LEAD_WIDTH_NM // 2, rail_y + collector[0], LEAD_WIDTH_NM, collector[1] - collector[0])
     lead_bottom = min(cut[1] for cut in upper) - enclosure
     lead_top = drawn_ring.outer[3] + LEAD_NM
     vtank = (npn_x - LEAD_WIDTH_NM // 2, lead_bottom, npn_x + LEAD_WIDTH_NM // 2, lead_top)
@@ -286,12 +286,7 @@ def mirror_cell(name, ratio, fingers, finger_width, length, lib=None):
     ports.append(drawn_ring.port)
 
     if lib is not None:
-        lib.add(cell)
-        names = {each.name for each in lib.cells}
-        for device in (unit, cascode, npn):
-            if device.name not in names:
-                lib.add(device)
-                names.add(device.name)
+        add_cell(lib, cell, [unit, cascode, npn])
     group = Group("tail", tuple(Device(unit.name, each.x / 1000, 0.0) for kind, each in zip(order, units)
                                 if kind in "TM"))
     return Drawn(cell, tuple(ports)), group

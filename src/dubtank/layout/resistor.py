@@ -8,7 +8,7 @@ import gdstk
 from dubtank.inductor.geometry import GRID_NM
 from dubtank.kit import KitError, drc_rule, kit_root
 from dubtank.layout.draw import DrawError, Drawn, contact, port_pin, rect, substrate_tie
-from dubtank.layout.kitcells import kit_device
+from dubtank.layout.kitcells import add_cell, held, kit_device
 from dubtank.layout.layers import LAYERS
 
 KINDS = ("rppd", "rhigh")
@@ -152,10 +152,8 @@ def model_ohm(kind, w, l, bends=0, ps=0.18):
 
 def _device(kind, w, l, bends, ps, lib):
     name = f"{kind}_w{round(w * 1000)}_l{round(l * 1000)}" + (f"_b{bends}_ps{round(ps * 1000)}" if bends else "")
-    if lib is not None:
-        held = next((each for each in lib.cells if each.name == name), None)
-        if held is not None:
-            return held
+    if held(lib, name) is not None:
+        return held(lib, name)
     device = kit_device(kind, name, w=f"{w:g}u", l=f"{l:g}u", b=bends, ps=f"{ps:g}u")
 
     # the PCell writes its value label last, so a device without it was cut short
@@ -207,9 +205,7 @@ def resistor_cell(name, kind, w, l, bends=0, ps=0.18, lib=None):
     ports.append(ground)
 
     if lib is not None:
-        lib.add(cell)
-        if device.name not in {each.name for each in lib.cells}:
-            lib.add(device)
+        add_cell(lib, cell, [device])
     return Drawn(cell, tuple(ports))
 
 

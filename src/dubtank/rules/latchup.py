@@ -11,6 +11,7 @@ import numpy as np
 from dubtank.kit import KitError, drc_rule
 from dubtank.layout import gds
 from dubtank.layout.layers import LAYERS
+from dubtank.rules import run_files
 
 RULE = "LU.b"
 PRECISION_NM = 0.01  # the worst distance of a region is found to within this
@@ -285,36 +286,22 @@ def worst(path):
     return distance if math.isinf(distance) else _um(distance)
 
 
+def _judge(path):
+    name, reaches, violations = _check_file(path)
+    if not reaches:
+        return name, violations, "no N+ Activ in PWell"
+    farthest = max(each.distance_nm for each in reaches)
+    count = len(reaches)
+    return name, violations, f"worst {farthest / 1000:.4f} um over {count} N+ region{'' if count == 1 else 's'}"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m dubtank.rules.latchup",
                                      description="LU.b: every part of N+ Activ in PWell near a substrate tie")
     parser.add_argument("gds", nargs="+", type=Path)
     args = parser.parse_args(argv)
 
-    passed = failed = unchecked = 0
-    for path in args.gds:
-        try:
-            name, reaches, violations = _check_file(path)
-        except LatchUpError as error:
-            unchecked += 1
-            print(f"FAIL {error}")
-            continue
-        if violations:
-            failed += 1
-            for violation in violations:
-                print(f"FAIL {name}: {violation}")
-            continue
-        passed += 1
-        if reaches:
-            farthest = max(each.distance_nm for each in reaches)
-            count = len(reaches)
-            print(f"PASS {name}: {path} (worst {farthest / 1000:.4f} um over {count} N+ region"
-                  f"{'' if count == 1 else 's'})")
-        else:
-            print(f"PASS {name}: {path} (no N+ Activ in PWell)")
-
-    print(f"latchup: {passed} passed, {failed} failed, {unchecked} not checked")
-    return 1 if failed or unchecked else 0
+    return run_files(args.gds, _judge, LatchUpError, "latchup")
 
 
 if __name__ == "__main__":

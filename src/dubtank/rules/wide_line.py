@@ -9,6 +9,7 @@ import klayout.db as kdb
 from dubtank.kit import KitError, drc_rule
 from dubtank.layout import gds
 from dubtank.layout.layers import LAYERS
+from dubtank.rules import run_files
 
 SCALE = 2  # half-nm units, so that half of an odd width is still whole
 
@@ -190,31 +191,18 @@ def check(path):
     return _check_file(path)[1]
 
 
+def _judge(path):
+    name, violations, drawn = _check_file(path)
+    return name, violations, ", ".join(drawn) if drawn else "no metal of these rules drawn"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m dubtank.rules.wide_line",
                                      description="wide-line spacing check of GDS files, inside IND areas too")
     parser.add_argument("gds", nargs="+", type=Path)
     args = parser.parse_args(argv)
 
-    passed = failed = unchecked = 0
-    for path in args.gds:
-        try:
-            name, violations, drawn = _check_file(path)
-        except WideLineError as error:
-            unchecked += 1
-            print(f"FAIL {error}")
-            continue
-        if violations:
-            failed += 1
-            for violation in violations:
-                print(f"FAIL {name}: {violation}")
-            continue
-        passed += 1
-        layers = ", ".join(drawn) if drawn else "no metal of these rules drawn"
-        print(f"PASS {name}: {path} ({layers})")
-
-    print(f"wideline: {passed} passed, {failed} failed, {unchecked} not checked")
-    return 1 if failed or unchecked else 0
+    return run_files(args.gds, _judge, WideLineError, "wideline")
 
 
 if __name__ == "__main__":
