@@ -136,3 +136,24 @@ def test_command_line_names_each_file(tmp_path, capsys):
         f"FAIL {missing}: cannot be opened (No such file or directory)",
         "latchup: 1 passed, 1 failed, 2 not checked",
     ]
+
+
+# An N+ box inside a square tie ring with one small tie above it: the farthest point lies inside the box, where two
+# ring sides and the small tie are equally far, so no pair of ties bounds it exactly
+def ring_and_tie(scale, inner=44000):
+    import klayout.db as kdb
+
+    def box(*values):
+        return kdb.Box(*[round(value * scale) for value in values])
+    ring = kdb.Region(box(-inner - 1000, -inner - 1000, inner + 1000, inner + 1000)) - kdb.Region(
+        box(-inner, -inner, inner, inner))
+    ties = (ring + kdb.Region(box(1595, 19750, 2807, 22098))).merged()
+    return next(kdb.Region(box(-9392, -23438, -2089, -1572)).each()), latchup.Ties.of(ties)
+
+
+@pytest.mark.parametrize("scale, passes", [(1.0, False), (0.6, True)])
+def test_three_way_worst_point_is_decided(monkeypatch, scale, passes):
+    monkeypatch.setattr(latchup, "MAX_CELLS", 20_000)
+    polygon, ties = ring_and_tie(scale)
+    found = latchup.reach(polygon, ties, 20000)
+    assert (found.distance_nm <= 20000) == passes

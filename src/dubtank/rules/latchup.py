@@ -14,7 +14,7 @@ from dubtank.layout.layers import LAYERS
 from dubtank.rules import run_files
 
 RULE = "LU.b"
-PRECISION_NM = 0.01  # the worst distance of a region is found to within this
+PRECISION_NM = 1  # the worst distance of a region is found to within this, on the verdict's side of the limit
 TOLERANCE_NM = 1e-6  # float rounding; a distance this far past the limit still passes
 MAX_CELLS = 200_000  # cells examined per N+ region before the result counts as undecided
 PAIRED = 3  # nearest tie pieces whose pairs bound a cell
