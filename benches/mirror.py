@@ -13,6 +13,11 @@ SWEEP = "mirror_sweep.txt"  # mirror.sp's wrdata
 COLUMNS = ("v-sweep", "v_tail", "ratio")
 RANGE_V = (0.2, 0.6)
 KNEE_DROP = 0.1
+STEP = "mirror_step.txt"  # mirror.sp's wrdata of the step response
+STEP_COLUMNS = ("time", "i_tail")
+STEP_AT_S = 20e-9
+FINAL_SHARE = 0.1  # the run's last tenth gives the settled current
+SETTLE_BAND = 0.02
 
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)[^\n]*\n(.*?)^\.ends\b", re.MULTILINE | re.DOTALL | re.IGNORECASE)
 REFERENCE = re.compile(r"^XM0\s+D0\s+X\s+VSS\s+VSS\s+sg13_lv_nmos\s+(.+?)\s*$", re.MULTILINE)
@@ -82,19 +87,71 @@ def ratio_error(volts, ratios, units, low=RANGE_V[0], high=RANGE_V[1]):
     return max(abs(ratio / units - 1) for ratio in inside) * 100
 
 
-def knee(volts, ratios, at):
-    """Highest drain voltage below at where the ratio has fallen KNEE_DROP below its value at at."""
+def knee(volts, ratios, at, drop=KNEE_DROP):
+    """Highest drain voltage below at where the ratio has fallen drop below its value at at."""
     reference = interpolate(volts, ratios, at)
     if reference <= 0:
         raise SimError(f"the tail current at {at:g} V is {reference:g} IREF, so no knee is defined")
-    limit = reference * (1 - KNEE_DROP)
+    limit = reference * (1 - drop)
     below = [(volt, ratio) for volt, ratio in zip(volts, ratios) if volt < at] + [(at, reference)]
     for index in range(len(below) - 2, -1, -1):
         (low, low_ratio), (high, high_ratio) = below[index], below[index + 1]
         if low_ratio <= limit:
             return low + (high - low) * (limit - low_ratio) / (high_ratio - low_ratio)
-    raise SimError(f"the tail current stays within {KNEE_DROP:.0%} of its value at {at:g} V down to "
+    raise SimError(f"the tail current stays within {drop:.0%} of its value at {at:g} V down to "
                    f"{volts[0]:g} V, so the knee lies outside the sweep")
+
+
+def read_step(path):
+    """Times and tail currents of the step response, in rising order of time."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise SimError(f"{path}: {error.strerror}") from error
+    if not lines or tuple(lines[0].split()) != STEP_COLUMNS:
+        raise SimError(f"{path}: expected the columns {' '.join(STEP_COLUMNS)}")
+
+    times, currents = [], []
+    for number, line in enumerate(lines[1:], start=2):
+        tokens = line.split()
+        if len(tokens) != len(STEP_COLUMNS) or not all(NUMBER.fullmatch(token) for token in tokens):
+            raise SimError(f"{path}:{number}: expected {len(STEP_COLUMNS)} numbers, read {line.strip()!r}")
+        time, current = (float(token) for token in tokens)
+        if not (math.isfinite(time) and math.isfinite(current)):
+            raise SimError(f"{path}:{number}: {line.strip()!r} is not finite")
+        if times and time <= times[-1]:
+            raise SimError(f"{path}:{number}: the time does not rise")
+        times.append(time)
+        currents.append(current)
+    return times, currents
+
+
+def step_response(times, currents, at=STEP_AT_S):
+    """Overshoot in percent of the step and settling time in s to SETTLE_BAND of it, for a step of either sense.
+
+    The current before the step is the last sample at or before at, and the settled one the mean over the run's last
+    FINAL_SHARE, which must itself lie within the band.
+    """
+    if len(times) < 2 or not times[0] <= at < times[-1]:
+        raise SimError(f"the step at {at:g} s lies outside the run")
+    before = [current for time, current in zip(times, currents) if time <= at][-1]
+    final_from = times[-1] - FINAL_SHARE * (times[-1] - at)
+    final = [current for time, current in zip(times, currents) if time >= final_from]
+    settled = sum(final) / len(final)
+    step = settled - before
+    if step == 0 or abs(step) < 1e-6 * max(abs(before), abs(settled)):
+        raise SimError(f"the current does not step ({before:g} A before, {settled:g} A after)")
+    band = SETTLE_BAND * abs(step)
+    if max(final) - settled > band or settled - min(final) > band:
+        raise SimError(f"the current still moves by more than {SETTLE_BAND:.0%} of the step in the run's last "
+                       f"{FINAL_SHARE:.0%}")
+
+    after = [(time, current) for time, current in zip(times, currents) if time > at]
+    beyond = max((current - settled) / step for _, current in after)
+    overshoot = max(beyond, 0.0) * 100
+    outside = [time for time, current in after if abs(current - settled) > band]
+    settling = (outside[-1] - at) if outside else 0.0
+    return overshoot, settling
 
 
 def figures(folder, schematic):
@@ -105,6 +162,7 @@ def figures(folder, schematic):
 
     tail_vds = operating["tail_vds_v"]
     knee_v = knee(volts, ratios, tail_vds)
+    overshoot, settling = step_response(*read_step(folder / STEP))
     return {
         "ratio_n": units,
         "ratio_0v2": interpolate(volts, ratios, RANGE_V[0]),
@@ -112,6 +170,9 @@ def figures(folder, schematic):
         "ratio_err_pct": ratio_error(volts, ratios, units),
         "knee_v": knee_v,
         "headroom_v": tail_vds - knee_v,
+        "headroom_2pct_v": tail_vds - knee(volts, ratios, tail_vds, 0.02),
+        "step_overshoot_pct": overshoot,
+        "step_settle_ns": settling * 1e9,
     }
 
 

@@ -6,6 +6,8 @@ mirror: tail ratio, knee and VB of mirror_typ, IREF into VB and the tail's drain
 Vdd vdd 0 dc {vdd}
 Vtank vtank 0 dc {vtank}
 Iref 0 vb dc {iref}
+* a tenth more IREF from 20 ns on, for the step response; it adds nothing to the sweep and the operating point
+Istep 0 vb pulse(0 {iref / 10} 20n 1n 1n 1 1)
 Xdut vb tail vtank 0 mirror_typ
 
 * DRAIN
@@ -40,6 +42,14 @@ let vbe_v = v(vb) - v(xdut.x)
 let hang_vbe_v = v(vb) - v(tail)
 let tail_vds_v = v(tail)
 let hang_ratio = i(vhang) / iref
-print vb_v iref_pin_v vgs_v vbe_v hang_vbe_v tail_vds_v hang_ratio
+let iref_pin_below_vdd_v = v(vdd) - v(vb)
+let iref_pin_below_vtank_v = v(vtank) - v(vb)
+print vb_v iref_pin_v vgs_v vbe_v hang_vbe_v tail_vds_v hang_ratio iref_pin_below_vdd_v iref_pin_below_vtank_v
+
+* STEP
+* The hanging npn13G2's emitter current is the tail current that the pair would see
+tran 10p 150n
+let i_tail = i(vhang)
+wrdata mirror_step.txt i_tail
 .endc
 .end

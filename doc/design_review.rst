@@ -1160,9 +1160,8 @@ outside the repository, and are not part of it.
      - Units of 0.3 by 0.13 um need 1.14 V of VGS at 100 uA, so VB sits at 1.95 V, above VTANK, and the replica
        npn13G2 saturates. The cascode's gate and drain sit at 1.95 V as well.
      - low
-     - None. mirror_min stands for the generator's smallest drawing, and the bench runs mirror_typ. The
-       generator does not check a bias, and the core will be sized by its own benches.
-     - ``tests/test_mirror_bench.py`` (VB of mirror_min against VBE plus VGS, 1.9477 V).
+     - None at first. The review raised it to high (U2), and the generator now refuses such units.
+     - Superseded by U2.
    * - T7
      - A bent resistor could be drawn broken
      - Stripe spaces of 0.365 to 0.395 um let an rppd PCell stop part way, and wider spaces gave pSD.b and EXTB.b
@@ -1203,10 +1202,101 @@ outside the repository, and are not part of it.
        the grown area, so an N+ area whose far end lies beyond 20 um passes. Sizing by an octagon also misses three of
        our four 20.005 um cases.
      - medium
-     - Our own check finds the farthest point of each N+ area from the ties exactly (to 0.01 nm), requires a Cont in
+     - Our own check finds the farthest point of each N+ area from the ties exactly (to 1 nm, U5), requires a Cont in
        each tie, and counts the npn13G2's collector Activ as N+, as the deck does. It can fail a layout that the
        kit's DRC passes.
      - ``tests/test_latchup.py`` (19.995 and 20.005 um at a far edge, a far corner, between two ties and among four);
        ``make latchup`` on every gallery cell (worst 8.22 um, mirror_typ and mirror_max); the fault
        ``mirror_ring_far`` of signoff/gallery.toml, a ring 21 um clear that make ringcheck passes and make latchup
        fails.
+
+Findings of the review of the tail mirror and the LU.b check
+------------------------------------------------------------
+
+A helper that had no part in the work reviewed the two commits of the tail mirror, the base bias, the resistors, the
+MIM arrays and our latch-up check. It read the generators, the bench and its post script, the five test files, the
+latch-up cases and the fault, the three notes, signoff/gallery.toml and signoff/pending, and ran the test files and
+its own ngspice decks on the schematics at the five corners. It ran no signoff check, no extracted netlist, no
+mismatch and no MIM wiring measurement, and it did not read this table, the README or the gallery digest. The fixes
+were then checked by signoff's drc, lvs, pex and spec runs in ``make check``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 12 28 7 26 22
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - The bias loop oscillates
+     - VB, X and D0 close a loop through the replica npn13G2, XM0 and the cascode, and only IREF and the devices'
+       own capacitance load VB. After a 1 uA kick of 1 ns, mirror_typ and mirror_max oscillated at every corner
+       with VB swinging 0.68 to 1.60 V and a period of 2.5 to 3.8 ns. Opened at XM0's gate, mirror_typ's loop read
+       -5 to -17 degrees of phase margin. The bench solved only operating points, so its figures described a state
+       the cell never holds.
+     - high
+     - A cap_cmim XCB from VB to VSS of 1.4 fF per um2 of gate on X makes VB the dominant pole (0.053, 1.066 and
+       2.578 pF in the three cells). The margin is 64.5 to 78.1 degrees, and the tail current overshoots a step of
+       IREF by 2.59 to 6.39% on the extracted netlist.
+     - ``tests/test_mirror_bench.py`` (the margin at least 60 degrees, three cells at five corners); the row
+       mirror_step_overshoot of signoff/gallery.toml at every corner; the fault ``mirror_cap_small``, whose
+       smaller XCB must fail that row.
+   * - U2
+     - mirror_min put VB above VTANK
+     - Units of 0.3 by 0.13 um put VB 0.35 to 0.54 V above VTANK at every corner, which forward-biases the pair's
+       base-collector junctions at rest. DRC, LVS, the ring check and the latch-up check all passed.
+     - high
+     - The generator refuses a unit below W/L 10 or shorter than 0.5 um. mirror_min is now 12 units of 5 by 0.5 um,
+       and VB lies 0.084 to 0.429 V below VTANK over the three cells and five corners.
+     - ``tests/test_mirror_bench.py`` (VB at least 50 mV below VTANK, three cells at five corners);
+       ``tests/test_mos.py`` (a unit just below W/L 10 and one just shorter than 0.5 um, refused).
+   * - U3
+     - The IREF pin sits above VDD
+     - IREF is forced into VB, so the pin sits at 1.22 to 1.27 V, above VDD at four corners and only 0.160 V below
+       VTANK at fs_capwcs, 0.116 V when IREF is steered to 1.4 times. A reference on the 1.2 V domain cannot feed it.
+     - medium
+     - None in the cell. The architecture places IREF at VB and asks the datasheet for the pin's voltage, but leaves
+       the reference's supply open. The bench prints VDD and VTANK less the pin's voltage at every corner, and the
+       question goes back to the architecture.
+     - ``study:iref_compliance`` in signoff/pending; doc/mirror.md.
+   * - U4
+     - No test saw the replica at the wrong density
+     - With the replica npn13G2 at Nx = 2, half the pair's density, every mirror test still passed, because the hand
+       value built its bare npn13G2 at Nx = 1.
+     - medium
+     - The bare device takes the generator's Nx, and a test compares the replica's VBE with the hanging npn13G2's.
+       With Nx = 2 the review saw them 15 to 20 mV apart.
+     - ``tests/test_mirror_bench.py`` (within 5 mV at tt).
+   * - U5
+     - The latch-up check stalled where three ties are equally far
+     - An N+ box inside a tie ring with one small tie above it ended undecided after 200000 cells, because the
+       two-tie bound is not exact at a three-way point and the search refined to 0.01 nm after the verdict was
+       settled. The check failed closed, so no bad layout passed.
+     - medium
+     - The worst distance is now found to 1 nm, still on the verdict's side of the limit. Both cases decide within
+       20000 cells, and the cases at 19.995 and 20.005 um still pass and fail.
+     - ``tests/test_latchup.py`` (a failing and a passing three-way case).
+   * - U6
+     - The headroom is taken at a 10% loss of current
+     - At tt that knee (0.188 V) lies below the tail unit's VDSS (0.226 V). At 2% loss the headroom is 0.062 to
+       0.090 V, under the row's 0.1 V at every corner.
+     - medium
+     - The post script prints the headroom at 2% beside the row's, a test holds the tail 0.1 V above its VDSS at
+       every corner (0.195 to 0.231 V), and doc/mirror.md says which the row holds and why. No limit changed.
+     - ``tests/test_mirror_bench.py`` (a sweep whose 2% and 10% knees lie on different segments; the tail above
+       VDSS at five corners).
+   * - U7
+     - The unit's length had no upper bound
+     - The generator drew units of 20 and 50 um length, while the kit's PCell allows 10 um.
+     - low
+     - The generator reads the kit's least and greatest length and greatest width per finger.
+     - ``tests/test_mos.py`` (10.01 um refused).
+   * - U8
+     - A constant was unused, and the reference's drain sits above the tail's
+     - REPLICA_UNITS was never read. The cascode holds D0 at 0.42 to 0.59 V against the tail's 0.41 to 0.47 V.
+     - low
+     - The constant is gone. The drain offset stays, as T1 and doc/mirror.md describe.
+     - ``tests/test_mirror_bench.py`` (the ratio at equal drains).

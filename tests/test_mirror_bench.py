@@ -1,9 +1,12 @@
+import math
 import re
 
+import numpy as np
 import pytest
 from conftest import load_bench
 
 from dubtank import gallery
+from dubtank.layout import mos
 from dubtank.layout.mos import mirror_schematic
 from dubtank.sim import SimError, read_figures, run_deck
 
@@ -18,6 +21,26 @@ VTANK = 1.5
 STEPS = [round(index * 0.01, 10) for index in range(81)]
 RATIOS = [80 * volt if volt <= 0.2 else 16 + 5 * (volt - 0.2) for volt in STEPS]
 TAIL_VDS = 0.36
+
+# Step response of a second-order loop: zeta 0.5 and 100 MHz, so 16.3% overshoot; 1.6 mA stepping to 1.76 mA at 20 ns
+ZETA = 0.5
+OMEGA = 2 * math.pi * 100e6
+STEP_TIMES = [index * 0.1e-9 for index in range(1501)]
+STEP_HEADER = " time              i_tail           "
+
+
+def second_order(time, before=1.6e-3, step=0.16e-3, at=20e-9):
+    if time <= at:
+        return before
+    damped = OMEGA * math.sqrt(1 - ZETA ** 2)
+    phase = math.acos(ZETA)
+    decay = math.exp(-ZETA * OMEGA * (time - at)) / math.sqrt(1 - ZETA ** 2)
+    return before + step * (1 - decay * math.sin(damped * (time - at) + phase))
+
+
+def write_step(path, times, currents, header=STEP_HEADER):
+    rows = [f" {time:.10e}  {current:.10e} " for time, current in zip(times, currents)]
+    path.write_text("\n".join([header] + rows) + "\n")
 
 
 @pytest.fixture(scope="module")
@@ -36,6 +59,7 @@ def run(tmp_path, monkeypatch):
     folder = tmp_path / "tt"
     folder.mkdir()
     write_sweep(folder / "mirror_sweep.txt", STEPS, RATIOS)
+    write_step(folder / "mirror_step.txt", STEP_TIMES, [second_order(time) for time in STEP_TIMES])
     (folder / "run.log").write_text(f"No. of Data Rows : 1\nvb_v = 1.2457e+00\ntail_vds_v = {TAIL_VDS:.10e}\n")
     schematic = tmp_path / "mirror_typ.spice"
     schematic.write_text(mirror_schematic("mirror_typ", 16, 2, 10.0, 2.0, "test", PINS))
@@ -53,7 +77,8 @@ def test_figures_of_a_known_sweep(bench, run, capsys):
     _, schematic = run
     assert bench.main([str(schematic)]) == 0
 
-    names = ("ratio_n", "ratio_0v2", "ratio_0v6", "ratio_err_pct", "knee_v", "headroom_v")
+    names = ("ratio_n", "ratio_0v2", "ratio_0v6", "ratio_err_pct", "knee_v", "headroom_v", "headroom_2pct_v",
+             "step_overshoot_pct", "step_settle_ns")
     figures = read_figures(capsys.readouterr().out, names, "stdout")
     assert figures["ratio_n"] == 16
     assert figures["ratio_0v2"] == pytest.approx(16)
@@ -61,6 +86,15 @@ def test_figures_of_a_known_sweep(bench, run, capsys):
     assert figures["ratio_err_pct"] == pytest.approx(12.5)
     assert figures["knee_v"] == pytest.approx(0.9 * 16.8 / 80)
     assert figures["headroom_v"] == pytest.approx(TAIL_VDS - 0.9 * 16.8 / 80)
+    # 2% down lies on the sweep's slope above 0.2 V, not on its steep part as 10% does
+    assert figures["headroom_2pct_v"] == pytest.approx(TAIL_VDS - (0.2 + (0.98 * 16.8 - 16) / 5))
+
+    # overshoot exp(-pi zeta / sqrt(1 - zeta^2)); the envelope exp(-zeta omega t) / sqrt(1 - zeta^2) reaches 2% at
+    # 13.0 ns, and the last excursion beyond 2% ends a little before that
+    assert figures["step_overshoot_pct"] == pytest.approx(100 * math.exp(-math.pi * ZETA / math.sqrt(1 - ZETA ** 2)),
+                                                          abs=0.05)
+    envelope = math.log(1 / (0.02 * math.sqrt(1 - ZETA ** 2))) / (ZETA * OMEGA) * 1e9
+    assert envelope - 5 < figures["step_settle_ns"] <= envelope
 
 
 def test_missing_run_log_fails(bench, run, capsys):
@@ -214,12 +248,12 @@ def test_knee_without_current_fails(bench):
 @pytest.mark.parametrize("ratio", [12, 16, 20])
 def test_units_are_counted(bench, tmp_path, ratio):
     path = tmp_path / "mirror.spice"
-    path.write_text(mirror_schematic("mirror_typ", ratio, 1, 10.0, 2.0, "test", PINS))
+    path.write_text(mirror_schematic("mirror_typ", ratio, 1, 10.0, 1.0, "test", PINS))
     assert bench.tail_units(path) == ratio
 
 
 def test_unit_of_another_size_is_refused(bench, tmp_path):
-    text = mirror_schematic("mirror_typ", 12, 1, 10.0, 2.0, "test", PINS)
+    text = mirror_schematic("mirror_typ", 12, 1, 10.0, 1.0, "test", PINS)
     path = tmp_path / "mirror.spice"
     path.write_text(text.replace("XT3 TAIL X VSS VSS sg13_lv_nmos w=10u", "XT3 TAIL X VSS VSS sg13_lv_nmos w=11u"))
     with pytest.raises(SimError, match="differ in size"):
@@ -227,7 +261,7 @@ def test_unit_of_another_size_is_refused(bench, tmp_path):
 
 
 def test_cell_without_reference_is_refused(bench, tmp_path):
-    text = mirror_schematic("mirror_typ", 12, 1, 10.0, 2.0, "test", PINS)
+    text = mirror_schematic("mirror_typ", 12, 1, 10.0, 1.0, "test", PINS)
     path = tmp_path / "mirror.spice"
     path.write_text(re.sub(r"^XM0 .*\n", "", text, flags=re.MULTILINE))
     with pytest.raises(SimError, match="found 0 and 12"):
@@ -236,7 +270,7 @@ def test_cell_without_reference_is_refused(bench, tmp_path):
 
 def test_other_cell_is_refused(bench, tmp_path):
     path = tmp_path / "mirror.spice"
-    path.write_text(mirror_schematic("mirror_min", 12, 1, 10.0, 2.0, "test", PINS))
+    path.write_text(mirror_schematic("mirror_min", 12, 1, 10.0, 1.0, "test", PINS))
     with pytest.raises(SimError, match="found 0"):
         bench.tail_units(path)
 
@@ -246,8 +280,56 @@ def test_limit_of_ten_percent(ratio, inside):
     assert near(ratio * 16, 16) == inside
 
 
+# STEP RESPONSE
+def test_missing_step_fails(bench, run, capsys):
+    folder, schematic = run
+    (folder / "mirror_step.txt").unlink()
+    assert bench.main([str(schematic)]) == 1
+    assert "mirror_step.txt" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("text", ["", " time  v_tail \n 0 1\n", STEP_HEADER + "\n 0.0 1e-3\n 1e-9\n",
+                                  STEP_HEADER + "\n 0.0 1e-3\n 0.0 1e-3\n", STEP_HEADER + "\n 0.0 nan\n"])
+def test_garbled_step_is_refused(bench, tmp_path, text):
+    (tmp_path / "step.txt").write_text(text)
+    with pytest.raises(SimError):
+        bench.read_step(tmp_path / "step.txt")
+
+
+@pytest.mark.parametrize("sense", [1, -1])
+def test_overshoot_is_taken_in_the_step_sense(bench, sense):
+    times = [0, 10e-9, 20e-9, 25e-9, 30e-9, 100e-9, 150e-9]
+    currents = [1.0, 1.0, 1.0, 1.0 + sense * 0.13, 1.0 + sense * 0.095, 1.0 + sense * 0.1, 1.0 + sense * 0.1]
+    overshoot, settling = bench.step_response(times, currents)
+    assert overshoot == pytest.approx(30)
+    assert settling == pytest.approx(10e-9)
+
+
+@pytest.mark.parametrize("beyond, settling", [(0.1019, 0.0), (0.1021, 5e-9)])
+def test_settling_band_is_two_percent_of_the_step(bench, beyond, settling):
+    times = [0, 20e-9, 25e-9, 100e-9, 150e-9]
+    currents = [1.0, 1.0, 1.0 + beyond, 1.1, 1.1]
+    assert bench.step_response(times, currents)[1] == pytest.approx(settling)
+
+
+def test_monotonic_step_has_no_overshoot(bench):
+    assert bench.step_response([0, 20e-9, 40e-9, 100e-9, 150e-9], [1.0, 1.0, 1.05, 1.1, 1.1])[0] == 0
+
+
+@pytest.mark.parametrize("times, currents, message", [
+    ([0, 20e-9, 100e-9, 150e-9], [1.0, 1.0, 1.0, 1.0], "does not step"),
+    ([0, 20e-9, 100e-9, 140e-9, 150e-9], [1.0, 1.0, 1.1, 1.1, 1.13], "still moves"),
+    ([0, 10e-9, 19e-9], [1.0, 1.0, 1.0], "outside the run"),
+    ([25e-9, 100e-9], [1.0, 1.1], "outside the run"),
+])
+def test_undecided_step_fails(bench, times, currents, message):
+    with pytest.raises(SimError, match=message):
+        bench.step_response(times, currents)
+
+
 # SIMULATION
-# Both decks run the schematic at the typical corner and 27 C with IREF at 100 uA and VTANK at 1.5 V
+# The decks run the schematic at the typical corner and 27 C with IREF at 100 uA and VTANK at 1.5 V, unless they
+# name a corner of signoff/gallery.toml
 
 @pytest.fixture(scope="module")
 def schematics(tmp_path_factory):
@@ -263,6 +345,7 @@ def mirror_deck(cell, schematic, control):
     return f"""mirror {cell} at the typical corner
 .lib cornerMOSlv.lib mos_tt
 .lib cornerHBT.lib hbt_typ
+.lib cornerCAP.lib cap_typ
 .include {schematic}
 
 Vtank vtank 0 dc {VTANK}
@@ -319,7 +402,7 @@ def test_base_bias_is_vbe_on_the_replica_drop(schematics, tmp_path, cell):
         ".lib cornerHBT.lib hbt_typ",
         f"Vtank c 0 dc {VTANK}",
         f"Vbase b 0 dc {figures['vb_v']!r}",
-        "XQ c b e 0 npn13G2 Nx=1",
+        f"XQ c b e 0 npn13G2 Nx={mos.REPLICA_NX}",
         f"Iemitter e 0 dc {figures['replica_a']!r}",
         f"Idiode 0 g dc {figures['replica_a']!r}",
     ]
@@ -333,3 +416,116 @@ def test_base_bias_is_vbe_on_the_replica_drop(schematics, tmp_path, cell):
     assert not near(figures["vb_v"], bare["vbe_v"])
     assert not near(figures["vb_v"], bare["vgs_v"])
     assert near(figures["replica_a"], 2 * IREF)
+
+
+# CORNERS
+# process, hbt, cap, temp, vtank and iref of signoff/gallery.toml's corners
+CORNERS = {
+    "tt": ("tt", "typ", "typ", 27, 1.5, 100e-6),
+    "slow": ("ss", "wcs", "wcs", 85, 1.425, 90e-6),
+    "fast": ("ff", "bcs", "bcs", -40, 1.575, 110e-6),
+    "sf_capbcs": ("sf", "wcs", "bcs", 85, 1.575, 110e-6),
+    "fs_capwcs": ("fs", "bcs", "wcs", -40, 1.425, 90e-6),
+}
+VBC_MARGIN_V = 0.05
+PHASE_MARGIN_DEG = 60
+
+
+def corner_deck(cell, schematic, corner, body, control):
+    process, hbt, cap, temp, vtank, iref = CORNERS[corner]
+    return f"""mirror {cell} at {corner} with the core's pair at rest, an npn13G2 of Nx = 8, hanging from VB
+.lib cornerMOSlv.lib mos_{process}
+.lib cornerHBT.lib hbt_{hbt}
+.lib cornerCAP.lib cap_{cap}
+.include {schematic}
+.temp {temp}
+Vtank vtank 0 dc {vtank}
+Iref 0 vb dc {iref}
+Xhang vtank vb tail 0 npn13G2 Nx=8
+{body}
+.control
+{control}
+.endc
+.end
+"""
+
+
+# VB at rest must leave the pair's base-collector junctions reverse-biased
+@pytest.mark.parametrize("corner", list(CORNERS))
+@pytest.mark.parametrize("cell", MIRRORS)
+def test_base_bias_lies_below_vtank(schematics, tmp_path, cell, corner):
+    body = f"Xdut vb tail vtank 0 {cell}"
+    control = "op\nlet vbc_v = v(vb) - v(vtank)\nprint vbc_v"
+    output = run_deck(corner_deck(cell, schematics[cell], corner, body, control), tmp_path)
+    vbc = read_figures(output, ("vbc_v",), tmp_path / "run.log")["vbc_v"]
+    assert vbc <= -VBC_MARGIN_V, f"{cell} at {corner}: VB lies {vbc * 1000:+.0f} mV from VTANK"
+
+
+# The replica runs at the pair's density when the pair shares 16 IREF over 8 stripes, as mirror_typ's tail does
+def test_replica_runs_at_the_pairs_density(schematics, tmp_path):
+    body = "Xdut vb tail vtank 0 mirror_typ"
+    control = "op\nlet vbe_v = v(vb) - v(xdut.x)\nlet hang_vbe_v = v(vb) - v(tail)\nprint vbe_v hang_vbe_v"
+    output = run_deck(corner_deck("mirror_typ", schematics["mirror_typ"], "tt", body, control), tmp_path)
+    figures = read_figures(output, ("vbe_v", "hang_vbe_v"), tmp_path / "run.log")
+    assert abs(figures["vbe_v"] - figures["hang_vbe_v"]) <= 0.005
+
+
+def broken_loop(cell, schematic):
+    """The cell with XM0's gate on a port XB of its own, so that the loop can be opened there."""
+    text = schematic.read_text()
+    head = f".subckt {cell} VB TAIL VTANK VSS"
+    assert text.count(head) == 1 and text.count("\nXM0 D0 X VSS VSS ") == 1
+    return text.replace(head, head + " XB X").replace("\nXM0 D0 X VSS VSS ", "\nXM0 D0 XB VSS VSS ")
+
+
+def phase_margin(frequencies, gains):
+    """Phase margin in degrees at the first fall of |T| through 1, T the loop gain; no crossing is an error."""
+    magnitude = np.abs(gains)
+    below = np.nonzero(magnitude < 1)[0]
+    if not len(below) or below[0] == 0:
+        raise SimError("the loop gain does not fall through 1 inside the sweep")
+    index = below[0]
+    phase = np.degrees(np.unwrap(np.angle(gains)))
+    share = (0 - np.log(magnitude[index - 1])) / (np.log(magnitude[index]) - np.log(magnitude[index - 1]))
+    at = phase[index - 1] + share * (phase[index] - phase[index - 1])
+    return 180 + at - 360 * round(at / 360)
+
+
+@pytest.mark.parametrize("degrees", [59.9, 60.1, 120.0])
+def test_phase_margin_of_a_known_loop(degrees):
+    # a loop of gain 10 at 1 Hz falling as 1/f crosses 1 at 10 Hz, with its phase set to -(180 - degrees) there
+    frequencies = np.logspace(0, 3, 301)
+    gains = 10 / frequencies * np.exp(-1j * np.radians(180 - degrees))
+    assert phase_margin(frequencies, gains) == pytest.approx(degrees, abs=0.01)
+    assert (phase_margin(frequencies, gains) >= PHASE_MARGIN_DEG) == (degrees >= PHASE_MARGIN_DEG)
+
+
+@pytest.mark.parametrize("gains", [np.full(5, 2.0 + 0j), np.full(5, 0.5 + 0j)])
+def test_loop_gain_without_a_crossing_fails(gains):
+    with pytest.raises(SimError, match="does not fall through 1"):
+        phase_margin(np.arange(1.0, 6.0), gains)
+
+
+# The bias loop VB, X, D0 and back through the cascode, opened at XM0's gate; a large L closes it at DC
+@pytest.mark.parametrize("corner", list(CORNERS))
+@pytest.mark.parametrize("cell", MIRRORS)
+def test_bias_loop_has_its_phase_margin(schematics, tmp_path, cell, corner):
+    broken = tmp_path / f"{cell}_open.spice"
+    broken.write_text(broken_loop(cell, schematics[cell]))
+    body = f"Xdut vb tail vtank 0 xb x {cell}\nLclose x xb 1e9\nCinject drive xb 1\nVac drive 0 dc 0 ac 1"
+    control = ("ac dec 40 1e5 1e11\nlet loop_re = real(-v(x) / v(xb))\nlet loop_im = imag(-v(x) / v(xb))\n"
+               "set wr_singlescale\nset wr_vecnames\nwrdata loop.txt loop_re loop_im")
+    run_deck(corner_deck(cell, broken, corner, body, control), tmp_path)
+    table = np.loadtxt(tmp_path / "loop.txt", skiprows=1)
+    margin = phase_margin(table[:, 0], table[:, 1] + 1j * table[:, 2])
+    assert margin >= PHASE_MARGIN_DEG, f"{cell} at {corner}: phase margin {margin:.1f} degrees"
+
+
+# The model's own saturation voltage of one tail unit, beside the bench's knee
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_tail_is_saturated_with_the_pair_hanging(schematics, tmp_path, corner):
+    body = "Xdut vb tail vtank 0 mirror_typ"
+    control = "op\nlet vds_v = v(tail)\nlet vdss_v = @n.xdut.xt1.nsg13_lv_nmos[vdss]\nprint vds_v vdss_v"
+    output = run_deck(corner_deck("mirror_typ", schematics["mirror_typ"], corner, body, control), tmp_path)
+    figures = read_figures(output, ("vds_v", "vdss_v"), tmp_path / "run.log")
+    assert 0.1 < figures["vdss_v"] < figures["vds_v"] - 0.1, f"mirror_typ at {corner}: {figures}"

@@ -5,7 +5,8 @@ from dubtank import gallery
 from dubtank.layout.designs import MirrorDesign
 from dubtank.layout.draw import DrawError
 from dubtank.layout.layers import LAYERS
-from dubtank.layout.mos import mirror_cell, mirror_schematic, row_order
+from dubtank.layout import mim, mos
+from dubtank.layout.mos import compensation_side, gate_area, mirror_cell, mirror_schematic, row_order
 from dubtank.rules.guard_ring import check
 
 MIRRORS = [name for name, (kind, _) in gallery.CELLS.items() if kind == "mirror"]
@@ -17,20 +18,41 @@ def test_gallery_holds_the_smallest_a_typical_and_the_largest_mirror():
 
 
 # REQUESTS
-@pytest.mark.parametrize("ratio, fingers, finger_width, length", [
-    (10, 1, 10, 2), (22, 1, 10, 2), (13, 1, 10, 2), (12.0, 1, 10, 2),
-    (12, 0, 10, 2), (12, 5, 10, 2), (12, 1.0, 10, 2),
-    (12, 1, 0.29, 2), (12, 1, 0.305, 2), (12, 1, 10.01, 2),
-    (12, 1, 10, 0.12), (12, 1, 10, 0.135),
+@pytest.mark.parametrize("ratio, fingers, finger_width, length, message", [
+    (10, 1, 10, 1, "ratio"), (22, 1, 10, 1, "ratio"), (13, 1, 10, 1, "ratio"), (12.0, 1, 10, 1, "ratio"),
+    (12, 0, 10, 1, "fingers"), (12, 5, 10, 1, "fingers"), (12, 1.0, 10, 1, "fingers"),
+    (12, 4, 0.29, 0.13, "finger width"), (12, 4, 1.255, 0.5, "finger width"), (12, 1, 10.01, 1, "finger width"),
+    (12, 1, 10, 0.12, "kit's"), (12, 1, 10, 0.135, "off the"), (12, 4, 10, 10.01, "kit's"),
+    (12, 1, 4.99, 0.5, "W/L"), (12, 1, 4.9, 0.49, "shorter than"),
 ])
-def test_request_outside_the_range_is_refused(ratio, fingers, finger_width, length):
-    with pytest.raises(DrawError):
+def test_request_outside_the_range_is_refused(ratio, fingers, finger_width, length, message):
+    with pytest.raises(DrawError, match=message):
         MirrorDesign("mirror", ratio, fingers, finger_width, length)
 
 
-@pytest.mark.parametrize("ratio, fingers, finger_width, length", [(12, 1, 0.3, 0.13), (20, 4, 10, 2)])
+@pytest.mark.parametrize("ratio, fingers, finger_width, length", [(12, 1, 5, 0.5), (12, 4, 1.25, 0.5), (20, 4, 10, 4)])
 def test_request_at_the_range_ends_is_drawn(ratio, fingers, finger_width, length):
     assert MirrorDesign("mirror", ratio, fingers, finger_width, length).draw()
+
+
+# VB'S CAP_CMIM
+@pytest.mark.parametrize("sizes", [(12, 1, 5.0, 0.5), (16, 2, 10.0, 2.0), (20, 4, 10.0, 4.0)])
+def test_compensation_is_the_least_step_that_holds_the_density(sizes):
+    side = compensation_side(*sizes)
+    target = mos.COMPENSATION_F_PER_UM2 * gate_area(*sizes)
+    densities = mim.kit_densities()
+    assert mim.unit_capacitance(side, densities) >= target
+    assert mim.unit_capacitance(side - 0.1, densities) < target
+
+
+def test_gate_area_counts_the_tail_the_reference_and_two_replicas():
+    assert gate_area(16, 2, 10.0, 2.0) == pytest.approx(19 * 40)
+
+
+def test_compensation_beyond_one_cap_cmim_is_refused(monkeypatch):
+    monkeypatch.setattr(mos, "COMPENSATION_F_PER_UM2", 3e-15)
+    with pytest.raises(DrawError, match="more than one cap_cmim"):
+        compensation_side(20, 4, 10.0, 4.0)
 
 
 def test_schematic_refuses_what_the_drawing_refuses():
@@ -63,6 +85,8 @@ def test_schematic_holds_each_drawn_device(name):
     assert [line[1:5] for line in units if line[0] == "XM0"] == [["D0", "X", "VSS", "VSS"]]
     assert {line[0]: line[1:4] for line in lines if line[0] in ("XC", "XQR")} == {
         "XC": ["VB", "VB", "D0"], "XQR": ["VTANK", "VB", "X"]}
+    side = compensation_side(item.ratio, item.fingers, item.finger_width, item.length)
+    assert [line[1:] for line in lines if line[0] == "XCB"] == [["VB", "VSS", "cap_cmim", f"w={side:g}u", f"l={side:g}u"]]
     assert len(drawn.cell.references) == len(lines)
     assert len(group.devices) == item.ratio + 1
 
@@ -76,9 +100,9 @@ def test_ports(name):
     assert header.split()[2:] == list(ports)
 
 
-@pytest.mark.parametrize("fingers, finger_width", [(1, 0.3), (4, 10)])
-def test_kit_unit_has_its_gates_and_contacts(fingers, finger_width):
-    drawn, _ = mirror_cell("mirror", 12, fingers, finger_width, 2.0)
+@pytest.mark.parametrize("fingers, finger_width, length", [(1, 5.0, 0.5), (4, 1.25, 0.5), (4, 10.0, 2.0)])
+def test_kit_unit_has_its_gates_and_contacts(fingers, finger_width, length):
+    drawn, _ = mirror_cell("mirror", 12, fingers, finger_width, length)
     unit = next(reference.cell for reference in drawn.cell.references
                 if reference.cell.name.startswith(f"nmos_w{round(finger_width * fingers * 1000)}n"))
     count = {name: sum((polygon.layer, polygon.datatype) == LAYERS[name] for polygon in unit.polygons)

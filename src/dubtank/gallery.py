@@ -38,7 +38,7 @@ CELLS = {
     "hbt_pair_min": ("hbt_pair", {"per_side": 2, "nx": 1}),
     "hbt_pair_typ": ("hbt_pair", {"per_side": 2, "nx": 2}),
     "hbt_pair_max": ("hbt_pair", {"per_side": 8, "nx": 10}),
-    "mirror_min": ("mirror", {"ratio": 12, "fingers": 1, "finger_width": 0.3, "length": 0.13}),
+    "mirror_min": ("mirror", {"ratio": 12, "fingers": 1, "finger_width": 5.0, "length": 0.5}),
     "mirror_typ": ("mirror", {"ratio": 16, "fingers": 2}),
     "mirror_max": ("mirror", {"ratio": 20, "fingers": 4}),
     "resistor_rppd_min": ("resistor", {"kind": "rppd", "w": 0.5, "l": 0.5}),

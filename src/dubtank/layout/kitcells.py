@@ -1,3 +1,5 @@
+import json
+import math
 import os
 import sys
 import tempfile
@@ -87,3 +89,48 @@ def add_cell(lib, cell, devices):
         if device.name not in names:
             lib.add(device)
             names.add(device.name)
+
+
+def tech_value(key, read):
+    """One of the PCell library's technology parameters, read by read; a missing or garbled one is a KitError."""
+    path = kit_root() / "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json"
+    params = _tech_params(path)
+    try:
+        return read(params[key])
+    except (KeyError, ValueError, TypeError) as error:
+        raise KitError(f"{path}: {key} is missing or unreadable ({error})") from error
+
+
+@lru_cache(maxsize=None)
+def _tech_params(path):
+    try:
+        params = json.loads(path.read_text())["techParams"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise KitError(f"{path}: no readable techParams ({error})") from error
+    if not isinstance(params, dict):
+        raise KitError(f"{path}: techParams is not a table")
+    return params
+
+
+def size_um(text):
+    """A kit size such as '0.96u' or '1m' in um."""
+    if not isinstance(text, str):
+        raise TypeError(f"{text!r} is not a size with a unit")
+    scale = {"m": 1e3, "u": 1.0, "n": 1e-3}
+    text = text.strip()
+    if text[-1:] in scale:
+        value = float(text[:-1]) * scale[text[-1]]
+    else:
+        value = float(text) * 1e6
+    if not math.isfinite(value):
+        raise ValueError(f"{text!r} is not finite")
+    return value
+
+
+def whole(value):
+    """A kit count such as '100' or 100."""
+    if isinstance(value, str) and value.strip().isdigit():
+        return int(value)
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise TypeError(f"{value!r} is not a whole number")
+    return value

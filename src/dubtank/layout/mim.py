@@ -228,7 +228,7 @@ def _nm(rule):
     return round(drc_rule(rule) * 1000)
 
 
-def _via(layer):
+def via_rule(layer):
     return cut_rule(layer, "Vn.a", "Vn.b", "Vn.c", "Vn.c1", "Mn.c")
 
 
@@ -261,7 +261,7 @@ def tile(side_nm, weight_count):
     via_size = _nm("TV1.a")
 
     # the kit draws TopMetal1 only just over its Vmim, narrower than TM1.a below a side of about 2.4 um
-    drawn = _kit_unit(side_nm)
+    drawn = cmim_top_metal(side_nm)
     centre = _grid_down((drawn[0] + drawn[2]) / 2)
     cover = (min(drawn[0], centre - wide // 2), min(drawn[1], centre - wide // 2), max(drawn[2], centre + wide // 2),
              max(drawn[3], centre + wide // 2))
@@ -280,19 +280,19 @@ def tile(side_nm, weight_count):
     return Tile(side_nm, _grid_up(pitch_x), _grid_up(pitch_y), plate, cover, strip, via, t_stub, b_stub, slots)
 
 
-def _device_name(side_nm):
+def cmim_name(side_nm):
     return f"cmim_{side_nm}n"
 
 
-def _kit_cell(side_nm):
-    return kit_device("cmim", _device_name(side_nm), w=f"{side_nm / 1000:g}u", l=f"{side_nm / 1000:g}u")
+def cmim_device(side_nm):
+    return kit_device("cmim", cmim_name(side_nm), w=f"{side_nm / 1000:g}u", l=f"{side_nm / 1000:g}u")
 
 
 @lru_cache(maxsize=None)
-def _kit_unit(side_nm):
+def cmim_top_metal(side_nm):
     """The TopMetal1 box in nm of the kit's cmim at a side, once its MIM, Metal5 and Vmim are as the tile needs."""
     boxes = {}
-    for polygon in _kit_cell(side_nm).polygons:
+    for polygon in cmim_device(side_nm).polygons:
         (x0, y0), (x1, y1) = polygon.bounding_box()
         boxes.setdefault((polygon.layer, polygon.datatype), []).append((round(x0), round(y0), round(x1), round(y1)))
     plate = _nm("Mim.c")
@@ -323,7 +323,7 @@ def mim_cell(name, weights, side, lib=None):
     side_nm = round(side * 1000)
     grid = placement(weights)
     frame = tile(side_nm, len(weights))
-    device = held(lib, _device_name(side_nm)) or _kit_cell(side_nm)
+    device = held(lib, cmim_name(side_nm)) or cmim_device(side_nm)
     rows, columns = len(grid), len(grid[0])
     px, py = frame.pitch_x, frame.pitch_y
     count = len(weights)
@@ -337,7 +337,7 @@ def mim_cell(name, weights, side, lib=None):
     cell.add(*references)
 
     # TOP AND BOTTOM PLATES
-    cut4 = _via("Via4")
+    cut4 = via_rule("Via4")
     tracks = {}  # (channel, slot) to the x edges of the stubs that land on it
     for row in range(rows):
         for column in range(columns):
@@ -378,14 +378,14 @@ def mim_cell(name, weights, side, lib=None):
             for index in range(count)]
     right = [drawn_ring.outer[2] + BUS_GAP_NM + index * (BUS_WIDTH_NM + BUS_SPACE_NM) for index in range(count)]
     reach = {}
-    cut3 = _via("Via3")
+    cut3 = via_rule("Via3")
     for (channel, slot), xs in sorted(tracks.items()):
         low, high = frame.slot(slot)
         y0, y1 = channel * py + low, channel * py + high
         if slot == vss_slot:
             span = (inner[0] - RING_WIDTH_NM, inner[2] + RING_WIDTH_NM)
             for end in (span[0], inner[2]):
-                cell.add(*_stack(end, y0, RING_WIDTH_NM, TRACK_WIDTH_NM))
+                cell.add(*via_stack(end, y0, RING_WIDTH_NM, TRACK_WIDTH_NM))
         elif slot < vss_slot:
             bus = left[slot]
             span = (bus, max(xs))
@@ -419,12 +419,12 @@ def mim_cell(name, weights, side, lib=None):
     return Drawn(cell, tuple(ports)), group
 
 
-def _stack(x0, y0, width, height):
+def via_stack(x0, y0, width, height):
     """Via1 to Via3 with their Metal2 and Metal3 pads, from a Metal4 track down to the ring's Metal1."""
     shapes = [rect((x0, y0, x0 + width, y0 + height), layer) for layer in ("Metal2", "Metal3")]
     shapes += [rect(cut, "Via1") for cut in via1_under(x0, y0, width, height)]
     for layer in ("Via2", "Via3"):
-        shapes += [rect(cut, layer) for cut in via_array(x0, y0, width, height, _via(layer))]
+        shapes += [rect(cut, layer) for cut in via_array(x0, y0, width, height, via_rule(layer))]
     return shapes
 
 

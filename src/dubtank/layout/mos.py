@@ -1,22 +1,33 @@
+import math
+
 import gdstk
 
 from dubtank.inductor.geometry import GRID_NM
 from dubtank.kit import drc_rule
+from dubtank.layout import mim
 from dubtank.layout.draw import DrawError, Drawn, cut_rule, port_pin, rect, via1, via1_under, via2, via_array
-from dubtank.layout.guard import box_around, guard_ring
+from dubtank.layout.guard import RING_WIDTH_NM, box_around, guard_ring
 from dubtank.layout.hbt import BASE_PAD_NM, collector_pad_nm
-from dubtank.layout.kitcells import add_cell, held, kit_device
+from dubtank.layout.kitcells import add_cell, held, kit_device, size_um, tech_value
 from dubtank.rules.guard_ring import Device, Group
 
 RATIO_RANGE = (12, 20)
 FINGERS_MAX = 4
-FINGER_WIDTH_RANGE = (0.3, 10.0)  # um; signoff's note on IHP PCells for the lower end
-LENGTH_MIN = 0.13
+FINGER_WIDTH_MIN = 0.3  # um; signoff's note on IHP PCells
+
+# A unit below W/L 10, or shorter than 0.5 um, needs so much VGS that VB rises to within 0.1 V of VTANK or above it
+# at fs_capwcs, which forward-biases the pair's base-collector junctions at rest.
+ASPECT_MIN = 10
+BIAS_LENGTH_MIN = 0.5
 
 # Cascode of the reference device and the replica npn13G2
 CASCODE = {"w": 3.0, "l": 1.0, "fingers": 1}
-REPLICA_UNITS = 2
 REPLICA_NX = 1
+
+# VB's cap_cmim sets the bias loop's dominant pole. 1.4 fF per um2 of gate on X keeps the loop's phase margin above
+# 60 degrees at every corner with the pair hanging from VB, because the second pole is X's gate capacitance.
+COMPENSATION_F_PER_UM2 = 1.4e-15
+COMPENSATION_STEP_NM = 100
 
 # nmos PCell geometry in nm: its Activ starts at the origin, and its source and drain stripes are Metal1 over Cont
 STRIPE_NM = (70, 230)
@@ -40,6 +51,7 @@ BUS_SPACE_NM = 1000
 BUS_GAP_NM = 1000
 PIN_NM = 1000
 LEAD_NM = 2000
+CAP_GAP_NM = 1000  # VB bus to the cap's plate, and the plate's stub to the ring's corner
 
 
 def check_request(ratio, fingers, finger_width, length):
@@ -48,11 +60,37 @@ def check_request(ratio, fingers, finger_width, length):
                         f"{RATIO_RANGE[1]}, half on each side of the reference device")
     if not isinstance(fingers, int) or not 1 <= fingers <= FINGERS_MAX:
         raise DrawError(f"{fingers!r} fingers per unit is outside 1 to {FINGERS_MAX}")
-    if not FINGER_WIDTH_RANGE[0] <= finger_width <= FINGER_WIDTH_RANGE[1] or _off_grid(finger_width, 10):
-        raise DrawError(f"finger width {finger_width} um must lie in {FINGER_WIDTH_RANGE[0]} to "
-                        f"{FINGER_WIDTH_RANGE[1]} um on a 10 nm multiple, or the PCell draws no contacts")
-    if length < LENGTH_MIN or _off_grid(length, 10):
-        raise DrawError(f"length {length} um is below Gat.a ({LENGTH_MIN} um) or off the 10 nm grid")
+    widest = tech_value("nmos_maxW", size_um)
+    if not FINGER_WIDTH_MIN <= finger_width <= widest or _off_grid(finger_width, 10):
+        raise DrawError(f"finger width {finger_width} um must lie in {FINGER_WIDTH_MIN} to {widest:g} um on a "
+                        f"10 nm multiple, or the PCell draws no contacts")
+    shortest, longest = tech_value("nmos_minL", size_um), tech_value("nmos_maxL", size_um)
+    if not shortest <= length <= longest or _off_grid(length, 10):
+        raise DrawError(f"length {length} um lies outside the kit's {shortest:g} to {longest:g} um or off the "
+                        f"10 nm grid")
+    if length < BIAS_LENGTH_MIN or fingers * finger_width < ASPECT_MIN * length - 1e-9:
+        raise DrawError(f"a unit of {fingers} x {finger_width} um by {length} um is shorter than {BIAS_LENGTH_MIN} um "
+                        f"or below W/L {ASPECT_MIN}, so its VGS lifts VB too close to VTANK")
+    compensation_side(ratio, fingers, finger_width, length)
+
+
+def gate_area(ratio, fingers, finger_width, length):
+    """Gate area on X in um2: the tail, the reference and the two replica units."""
+    return (ratio + 3) * fingers * finger_width * length
+
+
+def compensation_side(ratio, fingers, finger_width, length):
+    """Side in um of VB's square cap_cmim, on a 100 nm step."""
+    target = COMPENSATION_F_PER_UM2 * gate_area(ratio, fingers, finger_width, length)
+    densities = mim.kit_densities()
+    least, greatest = mim.side_limits_nm()
+    side = max(least, COMPENSATION_STEP_NM)
+    side = math.ceil(side / COMPENSATION_STEP_NM) * COMPENSATION_STEP_NM
+    while mim.unit_capacitance(side / 1000, densities) < target:
+        side += COMPENSATION_STEP_NM
+        if side > greatest:
+            raise DrawError(f"VB needs {target * 1e12:.2f} pF, more than one cap_cmim of {greatest / 1000:g} um holds")
+    return side / 1000
 
 
 def _off_grid(value_um, step_nm):
@@ -264,6 +302,42 @@ def mirror_cell(name, ratio, fingers, finger_width, length, lib=None):
     cell.add(*_via2_at(middle, STUB_NM, buses["VB"]))
     spans["VB"] += [middle, middle + STUB_NM]
 
+    # VB'S CAP_CMIM
+    # Below the VB bus, its top plate rises to the bus and its bottom plate leaves on Metal5 and Metal4 for the ring's
+    # lower left corner, where no drain stub crosses the ring.
+    side_nm = round(compensation_side(ratio, fingers, finger_width, length) * 1000)
+    cap = held(lib, mim.cmim_name(side_nm)) or mim.cmim_device(side_nm)
+    plate = round(drc_rule("Mim.c") * 1000)
+    corner_x, corner_y = ring_inner[0] - RING_WIDTH_NM, ring_inner[1] - RING_WIDTH_NM
+    vb_bus = buses["VB"]
+    cap_x = corner_x + RING_WIDTH_NM + CAP_GAP_NM + plate
+    cap_y = vb_bus - CAP_GAP_NM - plate - side_nm
+    cell.add(gdstk.Reference(cap, (cap_x, cap_y)))
+
+    stub = (corner_x, cap_y + side_nm + plate - LEAD_WIDTH_NM, cap_x, cap_y + side_nm + plate)
+    cell.add(rect(stub, "Metal5"))
+    cell.add(*[rect(cut, "Via4") for cut in via_array(corner_x, stub[1], RING_WIDTH_NM, LEAD_WIDTH_NM,
+                                                       mim.via_rule("Via4"))])
+    cell.add(rect((corner_x, stub[1], corner_x + RING_WIDTH_NM, corner_y + RING_WIDTH_NM), "Metal4"))
+    cell.add(*mim.via_stack(corner_x, corner_y, RING_WIDTH_NM, RING_WIDTH_NM))
+
+    wide = round(drc_rule("TM1.a") * 1000)
+    size = round(drc_rule("TV1.a") * 1000)
+    centre = cap_x + side_nm // 2
+    centre -= centre % GRID_NM
+    top_via = (centre - size // 2, vb_bus + (BUS_WIDTH_NM - size) // 2, centre + size // 2,
+               vb_bus + (BUS_WIDTH_NM + size) // 2)
+    strip_top = top_via[3] + round(drc_rule("TV1.d") * 1000)
+    cell.add(rect(top_via, "TopVia1"), rect((centre - wide // 2, cap_y + side_nm // 2, centre + wide // 2, strip_top),
+                                            "TopMetal1"))
+    landing = (centre + wide // 2 - BUS_WIDTH_NM, vb_bus, centre + wide // 2 + LEAD_WIDTH_NM, vb_bus + BUS_WIDTH_NM)
+    cell.add(rect((centre - wide // 2, vb_bus, landing[2], vb_bus + BUS_WIDTH_NM), "Metal5"))
+    cell.add(rect(landing, "Metal4"))
+    for layer in ("Via4", "Via3"):
+        cell.add(*[rect(cut, layer) for cut in via_array(landing[2] - LEAD_WIDTH_NM, vb_bus, LEAD_WIDTH_NM,
+                                                          BUS_WIDTH_NM, mim.via_rule(layer))])
+    spans["VB"] += [centre - wide // 2, landing[2]]
+
     # buses: TAIL leaves to the left, VB to the right
     spans["TAIL"].append(x_left)
     spans["VB"].append(x_right)
@@ -286,7 +360,7 @@ def mirror_cell(name, ratio, fingers, finger_width, length, lib=None):
     ports.append(drawn_ring.port)
 
     if lib is not None:
-        add_cell(lib, cell, [unit, cascode, npn])
+        add_cell(lib, cell, [unit, cascode, npn, cap])
     group = Group("tail", tuple(Device(unit.name, each.x / 1000, 0.0) for kind, each in zip(order, units)
                                 if kind in "TM"))
     return Drawn(cell, tuple(ports)), group
@@ -296,6 +370,7 @@ def mirror_schematic(name, ratio, fingers, finger_width, length, generator, pins
     """The mirror's subcircuit, one line per placed device in the row's order."""
     check_request(ratio, fingers, finger_width, length)
     unit = f"w={_um(finger_width * fingers)}u l={_um(length)}u ng={fingers}"
+    side = _um(compensation_side(ratio, fingers, finger_width, length))
     lines = [
         f"* Generated by {generator}; do not edit.",
         f"* tail mirror 1:{ratio} with the base-bias branch, units of {fingers} x {_um(finger_width)} um by "
@@ -303,6 +378,7 @@ def mirror_schematic(name, ratio, fingers, finger_width, length, generator, pins
         f".subckt {name} {' '.join(pins)}",
         f"XC VB VB D0 VSS sg13_lv_nmos w={_um(CASCODE['w'])}u l={_um(CASCODE['l'])}u ng={CASCODE['fingers']}",
         f"XQR VTANK VB X VSS npn13G2 Nx={REPLICA_NX}",
+        f"XCB VB VSS cap_cmim w={side}u l={side}u",
     ]
     counts = {"T": 0, "R": 0, "D": 0}
     for kind in row_order(ratio):
@@ -317,4 +393,4 @@ def mirror_schematic(name, ratio, fingers, finger_width, length, generator, pins
 
 
 def _um(value):
-    return f"{value:g}"
+    return f"{round(value, 6):g}"

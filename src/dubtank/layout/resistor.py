@@ -1,14 +1,12 @@
-import json
 import math
 from dataclasses import dataclass
-from functools import lru_cache
 
 import gdstk
 
 from dubtank.inductor.geometry import GRID_NM
-from dubtank.kit import KitError, drc_rule, kit_root
+from dubtank.kit import drc_rule
 from dubtank.layout.draw import DrawError, Drawn, contact, port_pin, rect, substrate_tie
-from dubtank.layout.kitcells import add_cell, held, kit_device
+from dubtank.layout.kitcells import add_cell, held, kit_device, size_um, tech_value, whole
 from dubtank.layout.layers import LAYERS
 
 KINDS = ("rppd", "rhigh")
@@ -48,54 +46,9 @@ MODELS = {
 
 def kit_limits(kind):
     """The kit PCell's own range for a resistor kind, sizes in um (the PCell clamps or ignores what lies outside)."""
-    limits = {key: _pcell_value(f"{kind}_{key}", _um) for key in ("minL", "maxL", "maxW", "minPS", "maxPS")}
-    limits["maxB"] = _pcell_value(f"{kind}_maxB", _whole)
+    limits = {key: tech_value(f"{kind}_{key}", size_um) for key in ("minL", "maxL", "maxW", "minPS", "maxPS")}
+    limits["maxB"] = tech_value(f"{kind}_maxB", whole)
     return limits
-
-
-def _pcell_value(key, read):
-    """One of the PCell library's technology parameters, read by read; a missing or garbled one is a KitError."""
-    path = kit_root() / "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json"
-    params = _pcell_params(path)
-    try:
-        return read(params[key])
-    except (KeyError, ValueError, TypeError) as error:
-        raise KitError(f"{path}: {key} is missing or unreadable ({error})") from error
-
-
-@lru_cache(maxsize=None)
-def _pcell_params(path):
-    try:
-        params = json.loads(path.read_text())["techParams"]
-    except (OSError, ValueError, KeyError, TypeError) as error:
-        raise KitError(f"{path}: no readable techParams ({error})") from error
-    if not isinstance(params, dict):
-        raise KitError(f"{path}: techParams is not a table")
-    return params
-
-
-def _um(text):
-    """A kit size such as '0.96u' or '1m' in um."""
-    if not isinstance(text, str):
-        raise TypeError(f"{text!r} is not a size with a unit")
-    scale = {"m": 1e3, "u": 1.0, "n": 1e-3}
-    text = text.strip()
-    if text[-1:] in scale:
-        value = float(text[:-1]) * scale[text[-1]]
-    else:
-        value = float(text) * 1e6
-    if not math.isfinite(value):
-        raise ValueError(f"{text!r} is not finite")
-    return value
-
-
-def _whole(value):
-    """A kit count such as '100' or 100."""
-    if isinstance(value, str) and value.strip().isdigit():
-        return int(value)
-    if isinstance(value, bool) or not isinstance(value, int):
-        raise TypeError(f"{value!r} is not a whole number")
-    return value
 
 
 def _nm(name, value, step):

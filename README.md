@@ -74,15 +74,17 @@ Metal1 is the VSS port.
 
 A mirror is the core's sg13_lv_nmos tail with its reference and the base-bias branch, drawn from the tail's unit
 count against the reference's one (ratio, even, 12 to 20), the fingers per unit (1 to 4), the finger width (0.3 to 10
-um on a 10 nm multiple, 10 unless set) and the gate length (at least 0.13 um, 2 unless set):
+um on a 10 nm multiple, 10 unless set) and the gate length (0.5 to 10 um, 2 unless set). A unit must have W/L of at
+least 10, or its VGS lifts VB too close to VTANK:
 
     python3 -m dubtank.gallery draw mirror tail ratio=16 fingers=2
 
 Every unit is the kit's nmos PCell. One row holds a dummy, half the tail, a diode replica, the reference, a diode
 replica, the other half and a dummy, so the tail and the reference share one centroid. A cascode (3 by 1 um) holds
 the reference's drain near the tail's, and a replica npn13G2 of Nx = 1 sits on the replicas with its base on VB, so
-that VB is the replica's VBE above the tail's VGS. IREF flows into VB, which is the mirror's input node. A closed ptap
-ring surrounds the cell, and `make ringcheck` checks that it surrounds the tail group. doc/mirror.md gives the design
+that VB is the replica's VBE above the tail's VGS. IREF flows into VB, which is the mirror's input node. A cap_cmim
+from VB to VSS, below the buses, keeps the bias loop stable, sized at 1.4 fF per um2 of gate on the tail's gate node.
+A closed ptap ring surrounds the cell, and `make ringcheck` checks that it surrounds the tail group. doc/mirror.md gives the design
 and its figures.
 
 | port | layer | direction | place |
