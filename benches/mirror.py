@@ -16,6 +16,8 @@ KNEE_DROP = 0.1
 STEP = "mirror_step.txt"  # mirror.sp's wrdata of the step response
 STEP_COLUMNS = ("time", "i_tail")
 STEP_AT_S = 20e-9
+STEP_END_S = 150e-9
+STEP_RISE = (0.05, 0.2)  # the tail current's rise over its value before the step; mirror.sp adds a tenth of IREF
 FINAL_SHARE = 0.1  # the run's last tenth gives the settled current
 SETTLE_BAND = 0.02
 
@@ -126,7 +128,7 @@ def read_step(path):
     return times, currents
 
 
-def step_response(times, currents, at=STEP_AT_S):
+def step_response(times, currents, at=STEP_AT_S, end=STEP_END_S):
     """Overshoot in percent of the step and settling time in s to SETTLE_BAND of it, for a step of either sense.
 
     The current before the step is the last sample at or before at, and the settled one the mean over the run's last
@@ -134,6 +136,8 @@ def step_response(times, currents, at=STEP_AT_S):
     """
     if len(times) < 2 or not times[0] <= at < times[-1]:
         raise SimError(f"the step at {at:g} s lies outside the run")
+    if times[-1] < end * (1 - 1e-6):
+        raise SimError(f"the run ends at {times[-1]:g} s, before {end:g} s")
     before = [current for time, current in zip(times, currents) if time <= at][-1]
     final_from = times[-1] - FINAL_SHARE * (times[-1] - at)
     final = [current for time, current in zip(times, currents) if time >= final_from]
@@ -162,7 +166,13 @@ def figures(folder, schematic):
 
     tail_vds = operating["tail_vds_v"]
     knee_v = knee(volts, ratios, tail_vds)
-    overshoot, settling = step_response(*read_step(folder / STEP))
+    times, currents = read_step(folder / STEP)
+    overshoot, settling = step_response(times, currents)
+    before = [current for time, current in zip(times, currents) if time <= STEP_AT_S][-1]
+    rise = currents[-1] / before - 1 if before > 0 else math.nan
+    if not STEP_RISE[0] <= rise <= STEP_RISE[1]:
+        raise SimError(f"{folder / STEP}: the tail current moves by {rise:.1%} at the step, not a rise of "
+                       f"{STEP_RISE[0]:.0%} to {STEP_RISE[1]:.0%}")
     return {
         "ratio_n": units,
         "ratio_0v2": interpolate(volts, ratios, RANGE_V[0]),

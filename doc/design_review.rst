@@ -1213,12 +1213,12 @@ outside the repository, and are not part of it.
 Findings of the review of the tail mirror and the LU.b check
 ------------------------------------------------------------
 
-A helper that had no part in the work reviewed the two commits of the tail mirror, the base bias, the resistors, the
-MIM arrays and our latch-up check. It read the generators, the bench and its post script, the five test files, the
-latch-up cases and the fault, the three notes, signoff/gallery.toml and signoff/pending, and ran the test files and
-its own ngspice decks on the schematics at the five corners. It ran no signoff check, no extracted netlist, no
-mismatch and no MIM wiring measurement, and it did not read this table, the README or the gallery digest. The fixes
-were then checked by signoff's drc, lvs, pex and spec runs in ``make check``.
+A helper that had no part in the work looked for failing cases in the two commits of the tail mirror, the base bias,
+the resistors, the MIM arrays and our latch-up check. It read their changes to the generators, the bench and its post
+script, the five test files, the latch-up cases and the fault, the three notes, signoff/gallery.toml and
+signoff/pending, and ran the test files and its own ngspice decks on the schematics at the five corners. It ran no
+signoff check, no extracted netlist, no mismatch and no MIM wiring measurement, and it did not read this table, the
+README or the gallery digest. The fixes were then checked by signoff's drc, lvs, pex and spec runs in ``make check``.
 
 .. list-table::
    :header-rows: 1
@@ -1235,7 +1235,7 @@ were then checked by signoff's drc, lvs, pex and spec runs in ``make check``.
      - VB, X and D0 close a loop through the replica npn13G2, XM0 and the cascode, and only IREF and the devices'
        own capacitance load VB. After a 1 uA kick of 1 ns, mirror_typ and mirror_max oscillated at every corner
        with VB swinging 0.68 to 1.60 V and a period of 2.5 to 3.8 ns. Opened at XM0's gate, mirror_typ's loop read
-       -5 to -17 degrees of phase margin. The bench solved only operating points, so its figures described a state
+       -3.4 to -15.7 degrees of phase margin. The bench solved only operating points, so its figures described a state
        the cell never holds.
      - high
      - A cap_cmim XCB from VB to VSS of 1.4 fF per um2 of gate on X makes VB the dominant pole (0.053, 1.066 and
@@ -1300,3 +1300,73 @@ were then checked by signoff's drc, lvs, pex and spec runs in ``make check``.
      - low
      - The constant is gone. The drain offset stays, as T1 and doc/mirror.md describe.
      - ``tests/test_mirror_bench.py`` (the ratio at equal drains).
+
+Findings of the review of the mirror's fix
+------------------------------------------
+
+A second helper that had no part in the work looked for failing cases in the commit that answers U1 to U8. It read
+that commit, doc/mirror.md, the rows above and the architecture's Part 3 on VB, extracted the connectivity of the
+three gallery mirrors and four edge sizes with the klayout module, and ran the mirror test files and its own ngspice
+decks on the schematics. It ran no signoff check, no extracted netlist and no mismatch, and did not apply the fault
+patch with git.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 12 28 7 26 22
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - A negative phase margin passed
+     - The test's phase_margin folded the phase into plus or minus 180 degrees before adding 180, so true margins of
+       -3.4 to -15.7 degrees read 344 to 357, and mirror_typ without XCB passed at every corner.
+     - high
+     - The phase is unwrapped from DC, must start within 45 degrees of 0, and the margin is 180 plus the phase at
+       the crossing. mirror_typ without XCB now reads -3.4 to -15.7 degrees.
+     - ``tests/test_mirror_bench.py`` (made-up loops at -90, -10, 59.9, 60.1 and 120 degrees, and one of positive
+       feedback, which fails).
+   * - V2
+     - A run that stopped early gave a small overshoot
+     - step_response did not check the run's end, so the made-up response of 16.3% overshoot cut at 26 ns read 0.09%.
+     - medium
+     - The run must reach 150 ns.
+     - ``tests/test_mirror_bench.py`` (the same cut run, which fails).
+   * - V3
+     - Sizes at the bound leave VB close to VTANK
+     - Four fingers of 1.25 um by 0.5 um keep VB 64 mV below VTANK at fs_capwcs, and mirror_min 84 mV, while the
+       rule's comment spoke of 0.1 V. With IREF steered to 1.4 times, mirror_min keeps 36 mV at fs_capwcs and 48 mV
+       at slow.
+     - medium
+     - The comment now gives the figures at the bound. The test also runs at 1.4 IREF, and mirror_min's two misses
+       are listed. The core will use units of its own sizing.
+     - ``tests/test_mirror_bench.py``; ``invariant:vb_below_vtank`` rows in signoff/pending.
+   * - V4
+     - The margin depends on the pair hanging from VB
+     - With nothing on VB the margin fell to 59.0 degrees for mirror_typ and 57.3 for mirror_min at fast, below the
+       60 of the rule's comment. The loop stays stable.
+     - medium
+     - None in the cell. The comment names the pair hanging, and doc/mirror.md says that the core's benches must
+       show the loop settled with the base resistors.
+     - doc/mirror.md; the core's benches of the next steps.
+   * - V5
+     - The bench took any step
+     - step_response accepted a falling step or a tiny one, though the deck always raises IREF by a tenth.
+     - low
+     - The post script requires a rise of 5 to 20% of the tail current.
+     - ``tests/test_mirror_bench.py`` (4.9, 5.1, 19.9 and 20.1% and a fall).
+   * - V6
+     - The loop break unloads X
+     - Opening the loop at XM0's gate takes that one gate off X, so the margin reads a little high. Not measured.
+     - low
+     - None. One gate of the 19 to 23 on X.
+     - doc/mirror.md.
+   * - V7
+     - The margins without XCB did not come from the committed deck
+     - doc/mirror.md gave -5 to -17 degrees from a hand deck, while the test's deck gives -3.4 to -15.7.
+     - low
+     - The note gives the test deck's figures and says how they were run.
+     - doc/mirror.md.

@@ -8,6 +8,7 @@ from conftest import load_bench
 from dubtank import gallery
 from dubtank.layout import mos
 from dubtank.layout.mos import mirror_schematic
+from dubtank.pending import read_pending
 from dubtank.sim import SimError, read_figures, run_deck
 
 MIRRORS = [name for name, (kind, _) in gallery.CELLS.items() if kind == "mirror"]
@@ -316,6 +317,21 @@ def test_monotonic_step_has_no_overshoot(bench):
     assert bench.step_response([0, 20e-9, 40e-9, 100e-9, 150e-9], [1.0, 1.0, 1.05, 1.1, 1.1])[0] == 0
 
 
+def test_run_that_ends_early_fails(bench):
+    cut = [time for time in STEP_TIMES if time <= 26.1e-9]
+    with pytest.raises(SimError, match="before 1.5e-07 s"):
+        bench.step_response(cut, [second_order(time) for time in cut])
+
+
+@pytest.mark.parametrize("rise, passes", [(0.049, False), (0.051, True), (0.199, True), (0.201, False), (-0.1, False)])
+def test_step_must_rise_by_about_a_tenth(bench, run, capsys, rise, passes):
+    folder, schematic = run
+    write_step(folder / "mirror_step.txt", STEP_TIMES, [second_order(time, step=1.6e-3 * rise) for time in STEP_TIMES])
+    assert bench.main([str(schematic)]) == (0 if passes else 1)
+    if not passes:
+        assert "at the step, not a rise of 5% to 20%" in capsys.readouterr().err
+
+
 @pytest.mark.parametrize("times, currents, message", [
     ([0, 20e-9, 100e-9, 150e-9], [1.0, 1.0, 1.0, 1.0], "does not step"),
     ([0, 20e-9, 100e-9, 140e-9, 150e-9], [1.0, 1.0, 1.1, 1.1, 1.13], "still moves"),
@@ -450,15 +466,20 @@ Xhang vtank vb tail 0 npn13G2 Nx=8
 """
 
 
-# VB at rest must leave the pair's base-collector junctions reverse-biased
+# VB at rest must leave the pair's base-collector junctions reverse-biased, also with IREF steered to 1.4 times.
+# A miss must be listed in signoff/pending, and a listed case must still miss.
+@pytest.mark.parametrize("steered", [1.0, 1.4])
 @pytest.mark.parametrize("corner", list(CORNERS))
 @pytest.mark.parametrize("cell", MIRRORS)
-def test_base_bias_lies_below_vtank(schematics, tmp_path, cell, corner):
-    body = f"Xdut vb tail vtank 0 {cell}"
+def test_base_bias_lies_below_vtank(schematics, tmp_path, cell, corner, steered):
+    body = f"Xdut vb tail vtank 0 {cell}\nIsteer 0 vb dc {(steered - 1) * CORNERS[corner][5]!r}"
     control = "op\nlet vbc_v = v(vb) - v(vtank)\nprint vbc_v"
     output = run_deck(corner_deck(cell, schematics[cell], corner, body, control), tmp_path)
     vbc = read_figures(output, ("vbc_v",), tmp_path / "run.log")["vbc_v"]
-    assert vbc <= -VBC_MARGIN_V, f"{cell} at {corner}: VB lies {vbc * 1000:+.0f} mV from VTANK"
+    key = f"invariant:vb_below_vtank:{cell}:{corner}:iref_x{steered:g}"
+    listed = key in read_pending()
+    assert (vbc > -VBC_MARGIN_V) == listed, (
+        f"{key}: VB lies {vbc * 1000:+.1f} mV from VTANK, and the case is {'' if listed else 'not '}listed")
 
 
 # The replica runs at the pair's density when the pair shares 16 IREF over 8 stripes, as mirror_typ's tail does
@@ -479,31 +500,46 @@ def broken_loop(cell, schematic):
 
 
 def phase_margin(frequencies, gains):
-    """Phase margin in degrees at the first fall of |T| through 1, T the loop gain; no crossing is an error."""
+    """Phase margin in degrees at the first fall of |T| through 1, T the loop gain with the phase unwrapped from DC.
+
+    T must start as negative feedback, near 0 degrees; no crossing, or another start, is an error.
+    """
     magnitude = np.abs(gains)
     below = np.nonzero(magnitude < 1)[0]
     if not len(below) or below[0] == 0:
         raise SimError("the loop gain does not fall through 1 inside the sweep")
-    index = below[0]
     phase = np.degrees(np.unwrap(np.angle(gains)))
+    if abs(phase[0]) > 45:
+        raise SimError(f"the loop gain starts at {phase[0]:.1f} degrees, not near 0")
+    index = below[0]
     share = (0 - np.log(magnitude[index - 1])) / (np.log(magnitude[index]) - np.log(magnitude[index - 1]))
-    at = phase[index - 1] + share * (phase[index] - phase[index - 1])
-    return 180 + at - 360 * round(at / 360)
+    return 180 + phase[index - 1] + share * (phase[index] - phase[index - 1])
 
 
-@pytest.mark.parametrize("degrees", [59.9, 60.1, 120.0])
-def test_phase_margin_of_a_known_loop(degrees):
-    # a loop of gain 10 at 1 Hz falling as 1/f crosses 1 at 10 Hz, with its phase set to -(180 - degrees) there
+def made_up_loop(degrees):
+    """A loop of gain 10 at 1 Hz falling as 1/f, whose phase falls from 0 to -(180 - degrees) at its 10 Hz crossing."""
     frequencies = np.logspace(0, 3, 301)
-    gains = 10 / frequencies * np.exp(-1j * np.radians(180 - degrees))
-    assert phase_margin(frequencies, gains) == pytest.approx(degrees, abs=0.01)
-    assert (phase_margin(frequencies, gains) >= PHASE_MARGIN_DEG) == (degrees >= PHASE_MARGIN_DEG)
+    phase = -(180 - degrees) * np.log10(frequencies)
+    return frequencies, 10 / frequencies * np.exp(1j * np.radians(phase))
+
+
+@pytest.mark.parametrize("degrees", [-90.0, -10.0, 59.9, 60.1, 120.0])
+def test_phase_margin_of_a_known_loop(degrees):
+    margin = phase_margin(*made_up_loop(degrees))
+    assert margin == pytest.approx(degrees, abs=0.01)
+    assert (margin >= PHASE_MARGIN_DEG) == (degrees >= PHASE_MARGIN_DEG)
 
 
 @pytest.mark.parametrize("gains", [np.full(5, 2.0 + 0j), np.full(5, 0.5 + 0j)])
 def test_loop_gain_without_a_crossing_fails(gains):
     with pytest.raises(SimError, match="does not fall through 1"):
         phase_margin(np.arange(1.0, 6.0), gains)
+
+
+def test_loop_gain_of_positive_feedback_fails():
+    frequencies, gains = made_up_loop(60)
+    with pytest.raises(SimError, match="not near 0"):
+        phase_margin(frequencies, -gains)
 
 
 # The bias loop VB, X, D0 and back through the cascode, opened at XM0's gate; a large L closes it at DC

@@ -15,8 +15,8 @@ RATIO_RANGE = (12, 20)
 FINGERS_MAX = 4
 FINGER_WIDTH_MIN = 0.3  # um; signoff's note on IHP PCells
 
-# A unit below W/L 10, or shorter than 0.5 um, needs so much VGS that VB rises to within 0.1 V of VTANK or above it
-# at fs_capwcs, which forward-biases the pair's base-collector junctions at rest.
+# A unit below W/L 10, or shorter than 0.5 um, needs so much VGS that VB reaches VTANK at fs_capwcs, which
+# forward-biases the pair's base-collector junctions at rest. Units at the bound keep VB 64 to 84 mV below VTANK there.
 ASPECT_MIN = 10
 BIAS_LENGTH_MIN = 0.5
 

@@ -21,7 +21,7 @@ one VBE below VB, which is the replica's VBE, so the tail sees about VGS at ever
 VB, X and D0 form a loop: a rise of VB lifts X through the replica npn13G2, XM0 then draws more current from D0, and
 the cascode pulls VB back down. Only IREF and the devices' own capacitance load VB, so without XCB the loop has no
 dominant pole, and the second pole at X is set by the gates of every unit on it. Without XCB, mirror_typ's loop read
--5 to -17 degrees of phase margin at the five corners and oscillated after a 1 uA kick. XCB makes VB the dominant
+-3.4 to -15.7 degrees of phase margin at the five corners and oscillated after a 1 uA kick. XCB makes VB the dominant
 pole. Its capacitance is 1.4 fF per um2 of gate on X (the tail, XM0 and both replica units), because the second pole
 scales with that area, and the margin is then 64 to 78 degrees at every corner for all three cells. XCB also keeps VB
 quiet at the pair's bases. It slows VB's first rise when IREF turns on by about C VB / IREF, 13 ns for mirror_typ.
@@ -29,7 +29,9 @@ quiet at the pair's bases. It slows VB's first rise when IREF turns on by about 
 A unit must have W/L of at least 10 and a length of at least 0.5 um, and the generator refuses anything else. A
 narrower or shorter unit needs so much VGS that VB rises to VTANK. A unit of 0.3 um by 0.13 um put VB 0.35 to 0.54 V
 above VTANK at every corner, which forward-biases the pair's base-collector junctions at rest. One of 2.6 um by
-0.26 um (W/L 10) still reached VTANK at fs_capwcs. The length also stays within the kit's 0.13 to 10 um, and the
+0.26 um (W/L 10) still reached VTANK at fs_capwcs. Units at the bound keep VB 64 mV (four fingers of 1.25 um by
+0.5 um) to 84 mV (mirror_min) below VTANK at fs_capwcs. With IREF steered to 1.4 times, as the amplitude loop may,
+mirror_min keeps only 36 mV at fs_capwcs and 48 mV at slow, and both cases are listed in signoff/pending. The length also stays within the kit's 0.13 to 10 um, and the
 finger width within 0.3 um and the kit's 10 um.
 
 The generator is src/dubtank/layout/mos.py. The units share one row (dummy, half the tail, replica, reference,
@@ -173,7 +175,8 @@ corner, IREF = 100 uA, VTANK = 1.5 V and no npn13G2 hanging:
 | mirror_max | 195.1 | 0.8100 | 0.3641 | 1.1742 | 1.1742 |
 
 mirror_min's units of 5 um by 0.5 um need 0.51 V of VGS, so its VB lies 0.08 V below VTANK at fs_capwcs, the least
-margin of the three cells. VB lies 0.084 to 0.429 V below VTANK over the three cells and five corners.
+margin of the three cells. VB lies 0.084 to 0.429 V below VTANK over the three cells and five corners at nominal
+IREF.
 
 Ratio N. With the tail's drain held at V(D0), the reference's drain, the tail carries 11.97, 15.96 and 19.95 IREF for
 N = 12, 16 and 20. The 0.25% shortfall is the replica npn13G2's base current, which IREF feeds and XM0 does not
@@ -191,7 +194,14 @@ each test's folder after this command:
 
 The phase margins, VB against VTANK and VDSS came the same way from the tests of the loop, of VB below VTANK and of
 the saturated tail (`-k "phase_margin or below_vtank or saturated"`), the margins by the test's phase_margin function
-on each loop.txt. The margins without XCB and the unit of 2.6 um by 0.26 um were hand runs of the same decks.
+on each loop.txt. The margins without XCB came from the same deck and function with XCB's line removed from the
+schematic, run by hand. The unit of 2.6 um by 0.26 um was a hand run of the operating point with the pair hanging,
+and the four fingers of 1.25 um a run of the second review (doc/design_review.rst, V3).
+
+The margin holds with the pair's npn13G2 hanging from VB. With nothing on VB it fell to 59.0 degrees for mirror_typ
+and 57.3 for mirror_min at fast in a run of the review, and the phase-margin deck opens the loop at XM0's gate, so
+X loses that one gate's load and the margin reads a little high. In the core VB feeds the bases through resistors,
+so the core's own benches must show the loop settled.
 
 ## Tests
 
@@ -209,11 +219,14 @@ tests/test_mirror_bench.py holds
 - VB against VBE + VGS from the bare devices for the three cells, within 10%, and neither term alone within 10%,
 - the step response of a made-up second-order loop (zeta 0.5, 16.3% overshoot) against its closed form, a step of
   either sense, the 2% band just inside and just outside, a monotonic step, and a run without a step, one still
-  moving at its end, a step outside the run and a missing or garbled step file, which all fail,
-- the phase margin of a made-up loop at 59.9, 60.1 and 120 degrees, and a loop gain that never crosses 1, which fails,
+  moving at its end, one that ends early, a step outside the run and a missing or garbled step file, which all fail,
+- the bench's step, which must rise by 5 to 20% (4.9 and 20.1% fail, 5.1 and 19.9% pass, a fall fails),
+- the phase margin of a made-up loop at -90, -10, 59.9, 60.1 and 120 degrees, with the phase unwrapped from DC, and
+  a loop gain that never crosses 1 or starts as positive feedback, which fails,
 - the bias loop's phase margin, at least 60 degrees, for the three cells at the five corners, opened at XM0's gate
   with 1 GH closing it at DC and 1 F feeding the AC source,
-- VB at least 50 mV below VTANK for the three cells at the five corners, with the pair hanging,
+- VB at least 50 mV below VTANK for the three cells at the five corners, with the pair hanging, at nominal IREF and
+  at 1.4 times (a miss must be listed in signoff/pending, and a listed case must still miss),
 - the replica npn13G2's VBE within 5 mV of the hanging npn13G2's, so that both run at one current density,
 - mirror_typ's tail unit at least 0.1 V above its VDSS at the five corners.
 
