@@ -194,9 +194,10 @@ each test's folder after this command:
 
 The phase margins, VB against VTANK and VDSS came the same way from the tests of the loop, of VB below VTANK and of
 the saturated tail (`-k "phase_margin or below_vtank or saturated"`), the margins by the test's phase_margin function
-on each loop.txt. The margins without XCB came from the same deck and function with XCB's line removed from the
-schematic, run by hand. The unit of 2.6 um by 0.26 um was a hand run of the operating point with the pair hanging,
-and the four fingers of 1.25 um a run of the second review (doc/design_review.rst, V3).
+on each loop.txt. The margins without XCB came from the same deck and function on the schematic with XCB's line
+removed, in a script outside the test suite. The unit of 2.6 um by 0.26 um came from an operating point with the
+pair hanging, also outside the suite, and the four fingers of 1.25 um from a run of the second review
+(doc/design_review.rst, V3).
 
 The margin holds with the pair's npn13G2 hanging from VB. With nothing on VB it fell to 59.0 degrees for mirror_typ
 and 57.3 for mirror_min at fast in a run of the review, and the phase-margin deck opens the loop at XM0's gate, so
