@@ -31,11 +31,15 @@ that may have only 2 cores, so `make check` must stay under about 100 CPU minute
 | `taskset -c 0,1 make check` in the same clone, after `rm -rf build`, with a new empty HOME | 2 | 95.6 s | 122.0 s + 15.9 s |
 | `.ci/run` on a clean clone of commit b3229df, as above | 8 | 48.9 s | 102.6 s + 17.2 s |
 | `.ci/run` on a clean clone of commit 9dfb598, as above | 8 | 46.6 s | 96.6 s + 16.0 s |
+| `.ci/run` on a clean clone of commit d59b0e4, as above but under `taskset -c 0,1` | 2 | 268.8 s | 367.1 s + 22.7 s |
 
 The runs were made on 2026-12-25 on the development machine. From commit 8230780 on, `make check` also makes build/venv
 and installs the project and its packages from PyPI into it. The empty HOME holds no pip cache. `make venv` alone took
 18 s of wall time in the working tree at that commit. Most of the time is signoff's DRC and LVS of the gallery cells
 (six spirals and, from commit 3178ed8 on, three HBT pairs) and the re-runs under the planted faults. The only bench so far, spiral_ac, is one AC point per corner and takes
 well under a second a run, so whether signoff runs benches in parallel is not measured yet.
+At commit d59b0e4 the gallery holds 19 cells, and signoff's fault re-runs took 91 s of the 2-core run, the mirror's
+fault mirror_cap_small among them, which re-extracts mirror_typ and runs its bench at five corners. The whole
+`make check` used 6.5 CPU minutes there.
 tests/test_q_invariant.py runs two ngspice decks of 60 spiral instances each and takes 5.7 to 6.3 s of CPU, ngspice
 included, when run alone under /usr/bin/time on the development machine.
