@@ -47,30 +47,35 @@ def tail_units(path, cell=CELL):
     return len(tails)
 
 
-def read_sweep(path):
-    """Drain voltages and ratios of the DC sweep, in rising order of voltage."""
+def read_table(path, columns, rising):
+    """The rows of a wrdata file with the given header, each a list of finite numbers, column rising rising."""
     try:
         lines = Path(path).read_text().splitlines()
     except OSError as error:
         raise SimError(f"{path}: {error.strerror}") from error
-    if not lines or tuple(lines[0].split()) != COLUMNS:
-        raise SimError(f"{path}: expected the columns {' '.join(COLUMNS)}")
+    if not lines or tuple(lines[0].split()) != columns:
+        raise SimError(f"{path}: expected the columns {' '.join(columns)}")
 
-    volts, ratios = [], []
+    rows = []
     for number, line in enumerate(lines[1:], start=2):
         tokens = line.split()
-        if len(tokens) != len(COLUMNS) or not all(NUMBER.fullmatch(token) for token in tokens):
-            raise SimError(f"{path}:{number}: expected {len(COLUMNS)} numbers, read {line.strip()!r}")
+        if len(tokens) != len(columns) or not all(NUMBER.fullmatch(token) for token in tokens):
+            raise SimError(f"{path}:{number}: expected {len(columns)} numbers, read {line.strip()!r}")
         values = [float(token) for token in tokens]
         if not all(math.isfinite(value) for value in values):
             raise SimError(f"{path}:{number}: {line.strip()!r} is not finite")
-        if volts and values[1] <= volts[-1]:
-            raise SimError(f"{path}:{number}: the drain voltage does not rise")
-        volts.append(values[1])
-        ratios.append(values[2])
-    if len(volts) < 2:
-        raise SimError(f"{path}: the sweep holds {len(volts)} points")
-    return volts, ratios
+        if rows and values[rising] <= rows[-1][rising]:
+            raise SimError(f"{path}:{number}: {columns[rising]} does not rise")
+        rows.append(values)
+    if len(rows) < 2:
+        raise SimError(f"{path}: the table holds {len(rows)} points")
+    return rows
+
+
+def read_sweep(path):
+    """Drain voltages and ratios of the DC sweep, in rising order of voltage."""
+    rows = read_table(path, COLUMNS, 1)
+    return [row[1] for row in rows], [row[2] for row in rows]
 
 
 def interpolate(volts, ratios, at):
@@ -106,30 +111,13 @@ def knee(volts, ratios, at, drop=KNEE_DROP):
 
 def read_step(path):
     """Times and tail currents of the step response, in rising order of time."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise SimError(f"{path}: {error.strerror}") from error
-    if not lines or tuple(lines[0].split()) != STEP_COLUMNS:
-        raise SimError(f"{path}: expected the columns {' '.join(STEP_COLUMNS)}")
-
-    times, currents = [], []
-    for number, line in enumerate(lines[1:], start=2):
-        tokens = line.split()
-        if len(tokens) != len(STEP_COLUMNS) or not all(NUMBER.fullmatch(token) for token in tokens):
-            raise SimError(f"{path}:{number}: expected {len(STEP_COLUMNS)} numbers, read {line.strip()!r}")
-        time, current = (float(token) for token in tokens)
-        if not (math.isfinite(time) and math.isfinite(current)):
-            raise SimError(f"{path}:{number}: {line.strip()!r} is not finite")
-        if times and time <= times[-1]:
-            raise SimError(f"{path}:{number}: the time does not rise")
-        times.append(time)
-        currents.append(current)
-    return times, currents
+    rows = read_table(path, STEP_COLUMNS, 0)
+    return [row[0] for row in rows], [row[1] for row in rows]
 
 
 def step_response(times, currents, at=STEP_AT_S, end=STEP_END_S):
-    """Overshoot in percent of the step and settling time in s to SETTLE_BAND of it, for a step of either sense.
+    """Overshoot in percent of the step, settling time in s to SETTLE_BAND of it and the step over the current before
+    it, for a step of either sense.
 
     The current before the step is the last sample at or before at, and the settled one the mean over the run's last
     FINAL_SHARE, which must itself lie within the band.
@@ -155,7 +143,7 @@ def step_response(times, currents, at=STEP_AT_S, end=STEP_END_S):
     overshoot = max(beyond, 0.0) * 100
     outside = [time for time, current in after if abs(current - settled) > band]
     settling = (outside[-1] - at) if outside else 0.0
-    return overshoot, settling
+    return overshoot, settling, step / before if before else math.nan
 
 
 def figures(folder, schematic):
@@ -166,10 +154,7 @@ def figures(folder, schematic):
 
     tail_vds = operating["tail_vds_v"]
     knee_v = knee(volts, ratios, tail_vds)
-    times, currents = read_step(folder / STEP)
-    overshoot, settling = step_response(times, currents)
-    before = [current for time, current in zip(times, currents) if time <= STEP_AT_S][-1]
-    rise = currents[-1] / before - 1 if before > 0 else math.nan
+    overshoot, settling, rise = step_response(*read_step(folder / STEP))
     if not STEP_RISE[0] <= rise <= STEP_RISE[1]:
         raise SimError(f"{folder / STEP}: the tail current moves by {rise:.1%} at the step, not a rise of "
                        f"{STEP_RISE[0]:.0%} to {STEP_RISE[1]:.0%}")

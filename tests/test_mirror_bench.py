@@ -1,5 +1,7 @@
 import math
 import re
+import tomllib
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -301,9 +303,10 @@ def test_garbled_step_is_refused(bench, tmp_path, text):
 def test_overshoot_is_taken_in_the_step_sense(bench, sense):
     times = [0, 10e-9, 20e-9, 25e-9, 30e-9, 100e-9, 150e-9]
     currents = [1.0, 1.0, 1.0, 1.0 + sense * 0.13, 1.0 + sense * 0.095, 1.0 + sense * 0.1, 1.0 + sense * 0.1]
-    overshoot, settling = bench.step_response(times, currents)
+    overshoot, settling, rise = bench.step_response(times, currents)
     assert overshoot == pytest.approx(30)
     assert settling == pytest.approx(10e-9)
+    assert rise == pytest.approx(sense * 0.1)
 
 
 @pytest.mark.parametrize("beyond, settling", [(0.1019, 0.0), (0.1021, 5e-9)])
@@ -435,14 +438,15 @@ def test_base_bias_is_vbe_on_the_replica_drop(schematics, tmp_path, cell):
 
 
 # CORNERS
-# process, hbt, cap, temp, vtank and iref of signoff/gallery.toml's corners
-CORNERS = {
-    "tt": ("tt", "typ", "typ", 27, 1.5, 100e-6),
-    "slow": ("ss", "wcs", "wcs", 85, 1.425, 90e-6),
-    "fast": ("ff", "bcs", "bcs", -40, 1.575, 110e-6),
-    "sf_capbcs": ("sf", "wcs", "bcs", 85, 1.575, 110e-6),
-    "fs_capwcs": ("fs", "bcs", "wcs", -40, 1.425, 90e-6),
-}
+# process, hbt, cap, temp, vtank and iref of each corner of signoff/gallery.toml; hbt and cap are typ unless named
+def gallery_corners():
+    with open(Path(__file__).resolve().parents[1] / "signoff" / "gallery.toml", "rb") as handle:
+        table = tomllib.load(handle)
+    return {each["name"]: (each["process"], each.get("hbt", "typ"), each.get("cap", "typ"), each["temp"],
+                           each["params"]["vtank"], each["params"]["iref"]) for each in table["corner"]}
+
+
+CORNERS = gallery_corners()
 VBC_MARGIN_V = 0.05
 PHASE_MARGIN_DEG = 60
 
@@ -565,3 +569,13 @@ def test_tail_is_saturated_with_the_pair_hanging(schematics, tmp_path, corner):
     output = run_deck(corner_deck("mirror_typ", schematics["mirror_typ"], corner, body, control), tmp_path)
     figures = read_figures(output, ("vds_v", "vdss_v"), tmp_path / "run.log")
     assert 0.1 < figures["vdss_v"] < figures["vds_v"] - 0.1, f"mirror_typ at {corner}: {figures}"
+
+
+def test_gallery_corners_are_the_five_of_the_specification():
+    assert CORNERS == {
+        "tt": ("tt", "typ", "typ", 27, 1.5, 100e-6),
+        "slow": ("ss", "wcs", "wcs", 85, 1.425, 90e-6),
+        "fast": ("ff", "bcs", "bcs", -40, 1.575, 110e-6),
+        "sf_capbcs": ("sf", "wcs", "bcs", 85, 1.575, 110e-6),
+        "fs_capwcs": ("fs", "bcs", "wcs", -40, 1.425, 90e-6),
+    }
