@@ -1370,3 +1370,24 @@ patch with git.
      - low
      - The note gives the test deck's figures and says how they were run.
      - doc/mirror.md.
+
+Findings on the mirror and MIM array notes
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 12 28 7 26 22
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - Notes claimed too much
+     - mirror_min lifts VB above VTANK at the slow cold crossing, and the MIM ladder falls from code 63 to 64 with
+       the off plates floating.
+     - medium
+     - The README, the notes and signoff/pending say so.
+     - ``unbuilt:crossings_run``, ``study:mim_array_wiring``.

@@ -74,10 +74,12 @@ Metal1 is the VSS port.
 
 A mirror is the core's sg13_lv_nmos tail with its reference and the base-bias branch, drawn from the tail's unit
 count against the reference's one (ratio, even, 12 to 20), the fingers per unit (1 to 4), the finger width (0.3 to 10
-um on a 10 nm multiple, 10 unless set) and the gate length (0.5 to 10 um, 2 unless set). A unit must have W/L of at
-least 10, or its VGS lifts VB too close to VTANK:
+um on a 10 nm multiple, 10 unless set) and the gate length (0.5 to 10 um, 2 unless set):
 
     python3 -m dubtank.gallery draw mirror tail ratio=16 fingers=2
+
+A unit must have W/L of at least 10, or its VGS lifts VB too close to VTANK. At the slow cold crossing
+(ss, hbt wcs, -40 C, VTANK 1.425 V), even a unit at this bound (mirror_min) lifts VB above VTANK, so that case fails.
 
 Every unit is the kit's nmos PCell. One row holds a dummy, half the tail, a diode replica, the reference, a diode
 replica, the other half and a dummy, so the tail and the reference share one centroid. A cascode (3 by 1 um) holds

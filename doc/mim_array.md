@@ -1,11 +1,13 @@
 # cap_cmim unit arrays
 
-The trim banks switch binary weights of one MIM unit, so we draw each bank as an array of identical cap_cmim units
-and let the unit count make the ratios. src/dubtank/layout/mim.py places the kit's cmim PCell on one regular grid.
-Each weight is one capacitor, whose units have their top plates joined (port Tk) and their bottom plates joined
-(port Bk). The units of each weight are spread in point symmetry about the array's centre, so every weight shares
-the array's centroid, and a weight of 1 takes the centre cell. A complete ring of dummy units with both plates on
-VSS surrounds the array, and a closed ptap ring surrounds the dummies.
+The trim banks switch binary weights of one MIM unit, so we draw each bank as an array of identical cap_cmim units.
+The unit count makes the ratios only while every bottom plate is held at AC ground. With the off plates floating, the
+coupling between bottom-plate nets makes the 7-bit ladder of mim_array_typ and mim_array_max fall in capacitance from
+code 63 to 64, which fails the monotonic row. src/dubtank/layout/mim.py places the kit's cmim PCell on one regular
+grid. Each weight is one capacitor, whose units have their top plates joined (port Tk) and their bottom plates joined
+(port Bk). The units of each weight are spread in point symmetry about the array's centre, so every weight shares the
+array's centroid, and a weight of 1 takes the centre cell. A complete ring of dummy units with both plates on VSS
+surrounds the array, and a closed ptap ring surrounds the dummies.
 
 Each unit's top plate rises through the PCell's Vmim to TopMetal1, drops through TopVia1 to Metal5 and lands on its
 weight's Metal4 track in the channel above its row. The bottom plate leaves on Metal5 to the channel below. The T

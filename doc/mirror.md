@@ -30,9 +30,11 @@ A unit must have W/L of at least 10 and a length of at least 0.5 um, and the gen
 narrower or shorter unit needs so much VGS that VB rises to VTANK. A unit of 0.3 um by 0.13 um put VB 0.35 to 0.54 V
 above VTANK at every corner, which forward-biases the pair's base-collector junctions at rest. One of 2.6 um by
 0.26 um (W/L 10) still reached VTANK at fs_capwcs. Units at the bound keep VB 64 mV (four fingers of 1.25 um by
-0.5 um) to 84 mV (mirror_min) below VTANK at fs_capwcs. With IREF steered to 1.4 times, as the amplitude loop may,
-mirror_min keeps only 36 mV at fs_capwcs and 48 mV at slow, and both cases are listed in signoff/pending. The length also stays within the kit's 0.13 to 10 um, and the
-finger width within 0.3 um and the kit's 10 um.
+0.5 um) to 84 mV (mirror_min) below VTANK at fs_capwcs. At the slow cold crossing (ss, hbt wcs, -40 C, VTANK
+1.425 V), even a unit at this bound (mirror_min) lifts VB above VTANK, so that case fails. With IREF steered to 1.4
+times, as the amplitude loop may, mirror_min keeps only 36 mV at fs_capwcs and 48 mV at slow, and both cases are
+listed in signoff/pending. The length also stays within the kit's 0.13 to 10 um, and the finger width within 0.3 um
+and the kit's 10 um.
 
 The generator is src/dubtank/layout/mos.py. The units share one row (dummy, half the tail, replica, reference,
 replica, half the tail, dummy) inside one ptap guard ring, and the cascode and the replica npn13G2 sit to the row's
@@ -154,6 +156,7 @@ knee, and the 2% figure is printed beside it.
 
 The IREF pin sits at 1.22 to 1.27 V, above VDD at four corners and 0.160 V below VTANK at fs_capwcs. The chip's
 reference must therefore run from VTANK and keep its current with 0.16 V across it, which the datasheet must state.
+The 0.16 V is the least over the five corners. The slow cold crossing leaves mirror_typ less.
 The loop of the next step steers IREF up to 1.4 times, which lifts VB further.
 
 The figures were made by `make check` on the tree of the commit that adds XCB, through the bench and rows of
