@@ -33,6 +33,7 @@ that may have only 2 cores, so `make check` must stay under about 100 CPU minute
 | `.ci/run` on a clean clone of commit 9dfb598, as above | 8 | 46.6 s | 96.6 s + 16.0 s |
 | `.ci/run` on a clean clone of commit d59b0e4, as above but under `taskset -c 0,1` | 2 | 268.8 s | 367.1 s + 22.7 s |
 | `.ci/run` on a clean clone of commit a5a3722, as above | 2 | 279.2 s | 384.9 s + 23.3 s |
+| `.ci/run` on a clean clone of commit 2626ae9, as above | 2 | 185.4 s | 237.6 s + 26.1 s |
 
 The runs were made on 2026-12-25 on the development machine. From commit 8230780 on, `make check` also makes build/venv
 and installs the project and its packages from PyPI into it. The empty HOME holds no pip cache. `make venv` alone took
